@@ -47,6 +47,7 @@ MORE = [
     ('lock', 'margin_hi_v', 'vtune margin to vdd', 'V'),
     ('lock', 'peak_mv', 'vtune overshoot after enable', 'mV'),
     ('lock', 'ripple_mvpp', 'vtune ripple, last 2 us', 'mVpp'),
+    ('lock', 'drift_mv', 'vtune drift over the microsecond before enable', 'mV'),
     ('gm_pair', 'g_us', 'gm_pair G at vtune 1.3 V', 'uS'),
     ('gm_pair', 'hd3_db', 'gm_pair HD3 at 0.275 V peak', 'dB'),
     ('gm_pair', 'dg_dvcm_pct_per_mv', 'gm_pair G against input common mode', '%/mV'),
