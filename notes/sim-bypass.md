@@ -12,4 +12,5 @@ settled 3.8 mV high (about 0.8 % of G, from the gm_pair's 0.2 %/mV).
 Fix: the lock bench runs with `.option bypass=0` (its figure is read against a 2 mV window).  The
 held benches keep bypass for the sign-off's time (34 % longer transients without it): their held
 vtune carries that error (signoff/pending: held_bench_bypass).
-Run: /tmp dev decks at tt (whole circuit, 18 us), then the lock bench at tt (signoff sim).
+Run: dev decks of the lock bench's circuit at tt (18 us, more nodes saved), then the lock bench at
+tt (signoff sim, without bypass): lock 8.49 us, ripple 0.80 mVpp, 23 CPU minutes against 14.
