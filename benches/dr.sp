@@ -9,7 +9,8 @@ set num_threads=1
 * the lock's save list would leave .noise with no data: clear it for the noise run
 delete all
 noise v(outp,outn) vid dec 50 10k 3meg
-wrdata noise.dat noise1.onoise_spectrum
+setplot previous
+wrdata noise.dat onoise_spectrum
 save v(outp) v(outn)
 ac lin 21 1meg 1.2meg
 let hh = mag(v(outp) - v(outn))

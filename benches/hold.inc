@@ -1,7 +1,8 @@
 * hold.inc: the lock transient and the hold, shared by every held bench (specification, part 2).
 * The whole circuit runs from enable for 22 us (en at 1 us, so 23 us); vtune is read as its mean over
 * the last 2 us and the coarse code from tune_ctrl's outputs; then the hold switch ties vtune to that
-* value, the clock stops, the code is forced through tc[2:0], and the operating point is checked:
+* value, the clock stops, the logic's code outputs are forced through tc[2:0] (the operating point
+* restarts the logic), and the operating point is checked:
 * hold_err_mv (vtune against the held value) and finger_err_mv (the worst finger line against vtune
 * or 0, as its code bit says).  The bench's own analysis follows in the same run.
 .control
@@ -19,7 +20,8 @@ meas tran vddv find v(vdd) at=23u
 let b0 = k0v gt (vddv / 2)
 let b1 = k1v gt (vddv / 2)
 let b2 = k2v gt (vddv / 2)
-let code = b0 + 2 * b1 + 4 * b2
+* the top bit is sent inverted (its finger driver inverts)
+let code = b0 + 2 * b1 + 4 * (1 - b2)
 * kept as variables: the transient's vectors are out of reach once the operating point is current
 set vth = $&vt_hold
 set c0 = $&b0
@@ -39,7 +41,7 @@ let fk = abs(v(xdut.vtc1) - $c1 * v(vtune))
 if fk gt ferr
   let ferr = fk
 end
-let fk = abs(v(xdut.vtc2) - $c2 * v(vtune))
+let fk = abs(v(xdut.vtc2) - (1 - $c2) * v(vtune))
 if fk gt ferr
   let ferr = fk
 end

@@ -207,8 +207,9 @@ def swing_search(runs, limit_dbc=-40.0):
 
 
 # ---------------------------------------------------------------- lock: tuning-loop settling
-def lock_time(t, v, t_en=1e-6, run=40e-6, band=2e-3, tail=2e-6):
-    """Lock time (s from the en edge), V_final, peak above V_final after en, ripple of the tail.
+def lock_time(t, v, t_en=1e-6, run=40e-6, band=2e-3, tail=2e-6, rest=1e-6):
+    """Lock time (s from the en edge), V_final, peak above V_final after en, ripple of the tail,
+    and vtune's drift over the `rest` before en (v(t_en) - v(t_en - rest): a start at rest has none).
 
     V_final is the time-weighted mean of vtune over the last `tail` of the file; the lock time is
     the last instant (interpolated) after which vtune stays within `band` of V_final.  Where vtune
@@ -219,6 +220,8 @@ def lock_time(t, v, t_en=1e-6, run=40e-6, band=2e-3, tail=2e-6):
     t, v = np.asarray(t, float), np.asarray(v, float)
     if len(t) < 3:
         raise PostError("lock transient has fewer than three points")
+    if t[0] > t_en - rest + 1e-12:
+        raise PostError(f"lock transient starts at {t[0] * 1e6:.4g} us, after en - {rest * 1e6:g} us")
     if t[-1] < t_en + run - 1e-9:
         raise PostError(f"lock transient ends at {t[-1] * 1e6:.4g} us, before en + {run * 1e6:g} us "
                         f"= {(t_en + run) * 1e6:.4g} us")
@@ -240,7 +243,8 @@ def lock_time(t, v, t_en=1e-6, run=40e-6, band=2e-3, tail=2e-6):
     after = t >= t_en
     return dict(lock_us=max(t_lock - t_en, 0.0) * 1e6, vtune_v=vfin,
                 peak_mv=(max(v[after].max(), np.interp(t_en, t, v)) - vfin) * 1e3,
-                ripple_mvpp=np.ptp(vw) * 1e3, never_locked=int(never))
+                ripple_mvpp=np.ptp(vw) * 1e3, never_locked=int(never),
+                drift_mv=(np.interp(t_en, t, v) - np.interp(t_en - rest, t, v)) * 1e3)
 
 
 # ---------------------------------------------------------------- command line
@@ -299,7 +303,8 @@ def main(argv):
                     swing_vppd=swing, swing_bounded=int(bounded))
     elif a.cmd == "lock":
         r = lock_time(*read_wrdata(_path(a.file)), t_en=a.t_en_us * 1e-6)
-        figs = {k: r[k] for k in ("lock_us", "never_locked", "vtune_v", "peak_mv", "ripple_mvpp")}
+        figs = {k: r[k] for k in ("lock_us", "never_locked", "vtune_v", "peak_mv", "ripple_mvpp",
+                                  "drift_mv")}
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
 

@@ -4,7 +4,8 @@ tune_ctrl co-simulated (d_cosim, Icarus): reset release on one clock edge, chopp
 * rst_edge_ns: rst's fall after the last of them (the whole release rides one edge); rst_rstb_ns:
 * rstb's rise against rst's fall; rst_assert_ns: rst's rise after en falls (asynchronous);
 * chop_mhz from its rising edges, chop_start_edges: clk edges from the release to chop's first rise;
-* chop_held_v: chop's highest level while rst is held after en falls; vtc_code: vtc2..vtc0 as binary.
+* chop_held_v: chop's highest level while rst is held after en falls; vtc_code: the code, from
+* vtc2..vtc0 with the top bit inverted as sent.
 .model tune_ctrl_dc d_cosim simulation="ivlng" sim_args=["$ROOT/build/tune_ctrl.vvp"] delay=0.3n
 .include $ROOT/cells/tune_ctrl_cosim.spice
 vdd vdd 0 {vdd}
@@ -38,7 +39,7 @@ let tc2 = up(v(chop)-mid, tc1)
 let chop_mhz = 1e-6/(tc2-tc1)
 let chop_start_edges = ups(v(clk)-mid, trel, tc1)
 let chop_held_v = vecmax(v(chop)*(time gt toff+5n))
-let vtc_code = (4*v(vtc2)[length(time)-1] + 2*v(vtc1)[length(time)-1] + v(vtc0)[length(time)-1])/v(vdd)[0]
+let vtc_code = (4*(v(vdd)[0]-v(vtc2)[length(time)-1]) + 2*v(vtc1)[length(time)-1] + v(vtc0)[length(time)-1])/v(vdd)[0]
 print rst_release_edges rst_edge_ns rst_rstb_ns rst_assert_ns chop_mhz chop_start_edges chop_held_v vtc_code
 .endc
 .end

@@ -51,4 +51,7 @@ xc2 vrefp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xc3 vrefn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xc4 vpreset vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xc5 vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+* the cascode gate lines too: every ladder cell's cascodes and the master's (through its RC)
+xc6 vbnc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+xc7 vbpc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 .ends bias

@@ -3,7 +3,7 @@
 * inp/inn: from the mixer (0.9 V common mode, through the bench's 1 kOhm a side); outp/outn: to the
 * ADC driver (2 pF a side, 10 kOhm differential); clk: 16 MHz; en: 1 runs the loop, 0 resets it;
 * iref: 10 uA sunk; vtune: the fine tuning line (test: benches observe and hold it); tc[2:0]: test
-* force of the coarse code (OR-ed with tune_ctrl's code; tie low in use).
+* force, OR-ed with tune_ctrl's code outputs (tie low in use).
 .subckt hound_ladder vdd vss inp inn outp outn clk en iref vtune tc0 tc1 tc2
 xbias vdd vss iref vbn vbnc vbpc vcm vrefp vrefn vpreset vwl vwh ib_ota ib_wc bias
 xctl vdd vss clk en hi lo rst rstb chop k0 k1 k2 tune_ctrl_cosim
@@ -14,7 +14,9 @@ xor1 vdd vss k1 tc1 e1 e1b code_or
 xor2 vdd vss k2 tc2 e2 e2b code_or
 xfm0 vdd vss vtune e0 e0b vtc0 finger_mux
 xfm1 vdd vss vtune e1 e1b vtc1 finger_mux
-xfm2 vdd vss vtune e2 e2b vtc2 finger_mux
+* the top bit's driver inverts (enables swapped): the logic's all-zero output is the middle code, so
+* the operating point, taken with the co-simulated outputs at 0, is the reset state
+xfm2 vdd vss vtune e2b e2 vtc2 finger_mux
 xmas vdd vss vrefp vrefn vcm xp xn vtune vtc0 vtc1 vtc2 vbn vbnc vbpc ph1 ph1b ph2 ph2b c1 c1b c2 c2b
 + rst rstb master
 * loop integrator: X- into inp, so vtune falls while G is too large (X+ above X-); it integrates onto

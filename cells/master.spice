@@ -8,11 +8,29 @@
 .subckt master vdd vss vrefp vrefn vcm xp xn vtune vtc0 vtc1 vtc2 vbn vbnc vbpc ph1 ph1b ph2 ph2b
 + c1 c1b c2 c2b rst rstb
 xchi vrefp vrefn gip gin c1 c1b c2 c2b vdd vss chopper
-xg vss gip gin dp dn vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
+xg vss gip gin dp dn vtm vtcm0 vtcm1 vtcm2 vbn vbncm gm_pair
 xcho dp dn xp xn c1 c1b c2 c2b vdd vss chopper
 * loads and common-mode feedback of a full cell, on the X side of the output chopper
-xl1 vdd xp xn vcmfb vbpc gm_load
-xl2 vdd xp xn vcmfb vbpc gm_load
+xl1 vdd xp xn vcmfb vbpcm gm_load
+xl2 vdd xp xn vcmfb vbpcm gm_load
+* cascode gates through their own RC: X's switched-capacitor kicks reach the cascodes' gates
+* (95 mVpp on the shared vbnc line, 14 on vbpc) and, from there, every ladder cell and vtune
+* l=100 um of res_high_po (about 100 kOhm) and 10 MIM units (2 pF): 0.2 us, 20 x at 16 MHz
+xrbc vbnc vbncm vss sky130_fd_pr__res_high_po_0p35 l=100
+xcbc vbncm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+xrbp vbpc vbpcm vss sky130_fd_pr__res_high_po_0p35 l=100
+xcbp vbpcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+* triode gates through their own RC, for the same reason: the chopper's edges at the pair's sources
+* reach vtune and the finger lines through the triodes' channels (18 mVpp on the finger line); the
+* RC's 0.2 us pole is far above the tuning loop's crossover
+xrvt vtune vtm vss sky130_fd_pr__res_high_po_0p35 l=100
+xcvt vtm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+xrf0 vtc0 vtcm0 vss sky130_fd_pr__res_high_po_0p35 l=100
+xcf0 vtcm0 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+xrf1 vtc1 vtcm1 vss sky130_fd_pr__res_high_po_0p35 l=100
+xcf1 vtcm1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+xrf2 vtc2 vtcm2 vss sky130_fd_pr__res_high_po_0p35 l=100
+xcf2 vtcm2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xcm vdd vss xp xn vcm vcmfb vbn cmfb
 * switched-capacitor resistors to the opposite references
 xscp xp vrefn ph1 ph1b ph2 ph2b vdd vss sc_res

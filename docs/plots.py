@@ -1,6 +1,6 @@
 """Datasheet plots from a finished sign-off run (its run folders keep each bench's data files).
 
-    python3 docs/plots.py [SPEC_DIR [DR_SPEC_DIR]]     # default build/signoff/hound-ladder/spec
+    python3 docs/plots.py [SPEC_DIR]     # default build/signoff/hound-ladder/spec
 
 Writes docs/plots/response.png (|H| at every corner, held), lock.png (vtune from enable, every
 corner) and im3_swing.png (two-tone IM3 against output swing at tt, the dr bench's runs).  A missing
@@ -98,7 +98,7 @@ def main(argv):
     os.makedirs(OUT, exist_ok=True)
     response(spec)
     lock(spec)
-    im3_swing(argv[2] if len(argv) > 2 else spec)
+    im3_swing(spec)
 
 
 if __name__ == '__main__':

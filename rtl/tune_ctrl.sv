@@ -6,7 +6,9 @@
 //   lo   window comparator: vtune below the lower window end (unused until the coarse search)
 //   rst  1 holds the loop: master X+/X- at vcm, loop integrator reset, vtune at vpreset
 //   chop chopper control, clk/4 square wave, held at 0 while rst
-//   vtc  coarse triode finger enables, binary: vtc[k] enables a finger of 2^k units (1:2:4)
+//   vtc  coarse code, binary (a finger of 2^k units for bit k, 1:2:4), sent as code ^ 3'b100: the
+//        top bit's finger driver inverts, so the all-zero output, which the co-simulation gives at
+//        the operating point and which reset gives, is the middle code
 // Reset: en low holds rst at once (asynchronously, so the loop is held even with the clock stopped,
 // and from time zero); en rising releases rst on the second rising clk edge after it (two-flop
 // synchroniser), so master, integrator and preset are all released on that one edge.
@@ -23,6 +25,7 @@ module tune_ctrl (
 );
 
   localparam logic [2:0] VtcMid = 3'b100;  // 4 of 0..7 fingers' units: the middle of the range
+  localparam logic [2:0] VtcInv = 3'b100;  // output bits whose finger driver inverts
 
   logic en_meta;      // first synchroniser flop, may go metastable
   logic rst_q;        // second synchroniser flop
@@ -49,19 +52,16 @@ module tune_ctrl (
   end
   assign chop = div[1];
 
-  // Coarse code, a register loaded with the middle value while rst.  NEXT ISSUE: a search on hi/lo
-  // after release (step the code down while hi, up while lo, one step every few microseconds so
-  // the fine loop settles), and it must not freeze while en stays high: the code keeps stepping
-  // from the window comparator, with hysteresis, each finger ramped slowly enough for the fine
-  // loop to follow, so that a part enabled cold still tunes when warm (second review, case 1).
-  // In this issue it stays at the middle.  (A constant assign never reached the analog side: d_cosim sends only changes, so its
-  // outputs stayed at their start value 0: notes/tune_ctrl-constant-code.md.)
+  // Coarse code: the middle value, loaded while rst and held.  A register, not a constant assign:
+  // d_cosim sends only changes (notes/tune_ctrl-constant-code.md).
+  logic [2:0] code;
   always_ff @(posedge clk or posedge rst) begin
-    if (rst) vtc <= VtcMid;
-    else     vtc <= vtc;
+    if (rst) code <= VtcMid;
+    else     code <= code;
   end
+  assign vtc = code ^ VtcInv;
 
   logic unused_ok;
-  assign unused_ok = hi ^ lo;  // the window comparator inputs are read by the next issue
+  assign unused_ok = hi ^ lo;  // the window comparator's outputs: read by the code search
 
 endmodule

@@ -183,6 +183,19 @@ def test_lock_time_exponential():
     assert r["ripple_mvpp"] < 1e-3
 
 
+def test_lock_drift_before_enable():
+    """A start still moving: 3 mV/us over the microsecond before en gives +3 mV; a falling one -3."""
+    t = np.linspace(0, 41e-6, 4101)
+    for slope in (3e3, -3e3):
+        v = np.where(t < 1e-6, 1.3 + slope * (t - 1e-6), 1.3 - 0.05 * (1 - np.exp(-(t - 1e-6) / 2e-6)))
+        r = post.lock_time(t, v, 1e-6)
+        assert r["drift_mv"] == pytest.approx(slope * 1e-6 * 1e3, abs=1e-6)
+    v = np.full_like(t, 1.3)
+    assert post.lock_time(t, v, 1e-6)["drift_mv"] == 0.0
+    with pytest.raises(post.PostError):
+        post.lock_time(t[t > 0.5e-6], v[t > 0.5e-6], 1e-6)
+
+
 def test_lock_time_overshoot():
     """Ringing settle: the answer is found by brute force on a very fine grid."""
     def wave(t):

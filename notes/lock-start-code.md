@@ -11,6 +11,3 @@ Fix: the top code bit is sent inverted and its finger driver inverts (tune_ctrl:
 hound_ladder: finger_mux 2 with its enables swapped), so the logic's all-zero output is the middle
 code and the operating point is the reset state.
 Run: the same dev deck: vtune 1.2956 V from 0 to 1 us, unchanged to 0.1 mV; then the lock bench.
-
-Status: this fix is in commit 1707de9, reverted by 5871cde with the rest of that change because the
-sign-off then ran past its time (notes/signoff-time.md); it is not in this tree.

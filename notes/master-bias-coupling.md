@@ -13,6 +13,3 @@ loop's crossover near 50 kHz), and the bias block puts 10 MIM units on vbnc and 
 Run: the same dev deck after the fix: vbnc 1.8 mVpp, vbpc 1.4 mVpp, split sources 9.4 mVpp
 (6.1 with the triode gates isolated too), both with bypass (notes/sim-bypass.md); without bypass
 the split sources carry 1.8 mVpp and vtune 0.8 mVpp.
-
-Status: this fix is in commit 1707de9, reverted by 5871cde with the rest of that change because the
-sign-off then ran past its time (notes/signoff-time.md); it is not in this tree.

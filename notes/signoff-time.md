@@ -7,6 +7,9 @@ Cause: the lock bench without bypass costs 1.6 times the CPU (23 CPU minutes aga
 on a sign-off that already took about 60 minutes; dev simulations ran on the same cores during
 that run and slowed it further.  Tried on a dev deck: method=gear (2.3 times slower), KLU (far
 slower, sub-ns steps), tstep 10 ns (5 % faster).
-Fix: none yet; the change was reverted (5871cde).  The sign-off's time must be cut (model bench,
-dr at ff_cold, the 30 held mismatch runs) before the lock bench can run without bypass.
-Run: .ci/run on a clean clone of 1707de9, 8 cores.
+The next CI run, on the landed tree itself (which had passed in 60 minutes), was stopped at
+120 minutes: the same work takes up to twice as long from one run to the next.
+Fix: ngspice's xtrtol = 7 for every run (notes/sim-xtrtol.md) takes about 45 % of the iterations
+out of every clocked transient; the model bench holds the whole circuit as the ac bench does, in
+place of its 14 us master transient at a 1 ns step beside two copies of the ladder.
+Run: .ci/run on a clean clone of 1707de9, 8 cores; the CI run after it; dev decks at tt.

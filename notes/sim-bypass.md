@@ -10,10 +10,7 @@ currents; the loop integrates the master's X error, so those small current error
 as a random walk, and they shifted the mean X+ - X- by 1.6 mV (0.0 without bypass), so the loop
 settled 3.8 mV high (about 0.8 % of G, from the gm_pair's 0.2 %/mV).
 Fix: the lock bench runs with `.option bypass=0` (its figure is read against a 2 mV window).  The
-held benches keep bypass for the sign-off's time (34 % longer transients without it): their held
-vtune carries that error (signoff/pending: held_bench_bypass).
+held benches keep bypass for the sign-off's time (1.5 times the CPU without it, with xtrtol = 7,
+notes/sim-xtrtol.md): their held vtune carries that error (signoff/pending: held_bench_bypass).
 Run: dev decks of the lock bench's circuit at tt (18 us, more nodes saved), then the lock bench at
 tt (signoff sim, without bypass): lock 8.49 us, ripple 0.80 mVpp, 23 CPU minutes against 14.
-
-Status: this fix is in commit 1707de9, reverted by 5871cde with the rest of that change because the
-sign-off then ran past its time (notes/signoff-time.md); it is not in this tree.
