@@ -1,10 +1,24 @@
-model: the held circuit's |H| and the block parameters of the state-space model, at the held vtune
-* Two circuits in one deck, each with its own bias block (they share the supply only):
-*  (1) the whole circuit in the specification's fixture, held as every held bench is (benches/hold.inc:
-*      the lock transient from enable with the real loop, vtune read over its last 2 us, then held
-*      and the clock stopped): |H| = |v(outp,outn)| / vid is the transistors' reference;
-*  (2) the blocks at the held vtune and coarse code (vtl and the finger lines vf0..2 are set from
-*      hold.inc's figures before any analysis below), for the model (model/hlmodel.py):
+model: the transistor ladder's |H| and the block parameters of the state-space model, at the master's balance
+.include $ROOT/cells/integ1.spice
+.include $ROOT/cells/integ2.spice
+.include $ROOT/cells/integ3.spice
+.include $ROOT/cells/integ4.spice
+.include $ROOT/cells/integ5.spice
+.include $ROOT/cells/ladder.spice
+.include $ROOT/cells/master.spice
+* Three circuits in one deck, each with its own bias block (they share the supply and, after the
+* master's run, the tuning line vtl):
+*  (1) the tuning master alone, its loop closed by an ideal integrator (100 uA/V into 20 pF), with ideal
+*      non-overlapping clocks: X+ and X- held together (rst) for the first 0.5 us, while the switched
+*      capacitors charge, then 13.5 us of loop from vtune = 1.3 V; vtune is read as its mean over
+*      12..14 us.  A slow tail (about 0.7 mV/us at 7 us, tt, with the bias of two strings) made the
+*      first 7 us run too short; without the start reset the X kick pulled vtune down to 0.8..1.0 V
+*      first, and 20 uA/V needed 12 us.  model/bench.py fails the run if the means over the last
+*      1 us and the 1 us two before it differ by more than 1 mV.
+*      This run costs most of the deck's time: the ladder and the blocks below are simulated with it;
+*  (2) the transistor ladder, vtune = vtl forced to that value, middle code (vtc2 = vtune,
+*      vtc0 = vtc1 = 0), the specification's source and load: |H| = |v(outp,outn)| / vid;
+*  (3) the blocks at the same vtune and code, for the model (model/hlmodel.py):
 *      - gm_pair, gm_half, gm_in with their outputs held at the node common mode: G(f) by AC, their
 *        input capacitance (gm_pair, gm_half), and i(v_id) by a DC sweep for the cubic;
 *      - integ1..5, each with its inputs held at the common mode and its output pair shorted by a 0 V
@@ -12,21 +26,53 @@ model: the held circuit's |H| and the block parameters of the state-space model,
 *        termination cell for nodes 1 and 5; capacitance: MIM, cmfb units, devices, wire estimate), and
 *        by .noise of 2 i(vsK) the node's short-circuit noise current (its pairs, loads and cmfb);
 *      - one MIM unit (C_unit at this corner) and a 1 kOhm resistor (4kT at this temperature).
-*      The blocks' sources are static during the lock transient (vtl at a guess), so ngspice's bypass
-*      leaves them out of most of its evaluations.
 * Files (two columns each, wrdata) go to the run folder for model/bench.py.
-.include $ROOT/benches/levels.inc
-.model tune_ctrl_dc d_cosim simulation="$ROOT/build/tune_ctrl_vl.so" delay=0.3n
-* ---------------------------------------------------------------- (1) the whole circuit, held
-.include $ROOT/benches/fixture.inc
-.include $ROOT/benches/hold.inc
+vdd vdd 0 {vdd}
 
-* ---------------------------------------------------------------- (2) the blocks
-* vtl and the finger lines: the held vtune and code, set in the control block below
+* ---------------------------------------------------------------- (1) tuning master, ideal loop
+iref1 0 ir1 10u
+xb1 vdd 0 ir1 vbn1 vbnc1 vbpc1 vcm1 vrefp vrefn vpre1 vwl1 vwh1 ibo1 ibw1 bias
+vo1 ibo1 0 0.8
+vw1 ibw1 0 0.8
+vph1 ph1 0 pulse(0 {vdd} 6n 0.5n 0.5n 29.25n 62.5n)
+vph2 ph2 0 pulse({vdd} 0 5.5n 0.5n 0.5n 30.75n 62.5n)
+bph1b ph1b 0 v = {vdd} - v(ph1)
+bph2b ph2b 0 v = {vdd} - v(ph2)
+vc1 c1 0 pulse({vdd} 0 47n 0.5n 0.5n 124.5n 250n)
+vc2 c2 0 pulse(0 {vdd} 48n 0.5n 0.5n 123.5n 250n)
+bc1b c1b 0 v = {vdd} - v(c1)
+bc2b c2b 0 v = {vdd} - v(c2)
+vrst rst 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+brstb rstb 0 v = {vdd} - v(rst)
+xm vdd 0 vrefp vrefn vcm1 xp xn vtm 0 0 vtcm vbn1 vbnc1 vbpc1 ph1 ph1b ph2 ph2b c1 c1b c2 c2b rst rstb
++ master
+evtcm vtcm 0 vtm 0 1
+* ideal integrator on the master's vtune: G too large drives X+ above X- and lowers vtune
+bint 0 vtm i = 100u*(v(xn)-v(xp))
+ct vtm 0 20p
+rtl vtm vt0 1g
+vt0 vt0 0 1.3
+.ic v(vtm)=1.3
+
+* ---------------------------------------------------------------- (2) the transistor ladder
+* vtl: the tuning line of (2) and (3), set to the master's balance before any analysis below
 vtl vtl 0 1.25
-vfs0 vf0 0 0
-vfs1 vf1 0 0
-vfs2 vf2 0 1.25
+evtc2 vtc2 0 vtl 0 1
+iref2 0 ir2 10u
+xb2 vdd 0 ir2 vbn2 vbnc2 vbpc2 vcm2 vrp2 vrn2 vpre2 vwl2 vwh2 ibo2 ibw2 bias
+vo2 ibo2 0 0.8
+vw2 ibw2 0 0.8
+vid vx 0 dc 0 ac 1
+vcmi cmi 0 0.9
+ep sp cmi vx 0 0.5
+en sn cmi vx 0 -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+xl vdd 0 inp inn outp outn vtl 0 0 vtc2 vbn2 vbnc2 vbpc2 vcm2 ladder
+rl outp outn 10k
+clp outp 0 2p
+cln outn 0 2p
+
 * ---------------------------------------------------------------- (3) blocks
 iref3 0 ir3 10u
 xb3 vdd 0 ir3 vbn3 vbnc3 vbpc3 vcm3 vrp3 vrn3 vpre3 vwl3 vwh3 ibo3 ibw3 bias
@@ -46,27 +92,27 @@ vipa cp pai 0
 vina cn pani 0
 vopa pao cmx 0
 vona paon cmx 0
-xpa 0 pai pani pao paon vtl vf0 vf1 vf2 vbn3 vbnc3 gm_pair
+xpa 0 pai pani pao paon vtl 0 0 vtc2 vbn3 vbnc3 gm_pair
 * gm_half
 viha cp hai 0
 vinh cn hani 0
 voha hao cmx 0
 vonh haon cmx 0
-xha 0 hai hani hao haon vtl vf0 vf1 vf2 vbn3 vbnc3 gm_half
+xha 0 hai hani hao haon vtl 0 0 vtc2 vbn3 vbnc3 gm_half
 * gm_in, inputs at the mixer's 0.9 V
 vopi gio cmx 0
 voni gion cmx 0
-xgi 0 ip in gio gion vtl vf0 vf1 vf2 vbn3 vbnc3 gm_in
+xgi 0 ip in gio gion vtl 0 0 vtc2 vbn3 vbnc3 gm_in
 * the five nodes, inputs at their common modes, outputs shorted differentially (CM left to the cmfb)
-xi1 vdd 0 ci ci cmx cmx o1p o1n vtl vf0 vf1 vf2 vbn3 vbnc3 vbpc3 vcm3 integ1
+xi1 vdd 0 ci ci cmx cmx o1p o1n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ1
 vs1 o1p o1n dc 0 ac 1
-xi2 vdd 0 cmx cmx cmx cmx o2p o2n vtl vf0 vf1 vf2 vbn3 vbnc3 vbpc3 vcm3 integ2
+xi2 vdd 0 cmx cmx cmx cmx o2p o2n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ2
 vs2 o2p o2n dc 0 ac 1
-xi3 vdd 0 cmx cmx cmx cmx o3p o3n vtl vf0 vf1 vf2 vbn3 vbnc3 vbpc3 vcm3 integ3
+xi3 vdd 0 cmx cmx cmx cmx o3p o3n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ3
 vs3 o3p o3n dc 0 ac 1
-xi4 vdd 0 cmx cmx cmx cmx o4p o4n vtl vf0 vf1 vf2 vbn3 vbnc3 vbpc3 vcm3 integ4
+xi4 vdd 0 cmx cmx cmx cmx o4p o4n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ4
 vs4 o4p o4n dc 0 ac 1
-xi5 vdd 0 cmx cmx o5p o5n vtl vf0 vf1 vf2 vbn3 vbnc3 vbpc3 vcm3 integ5
+xi5 vdd 0 cmx cmx o5p o5n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ5
 vs5 o5p o5n dc 0 ac 1
 * the nodes' differential short-circuit currents i_p - i_n = 2 i(vsK), as voltages for .noise
 bn1 n1 0 v = 2 * i(vs1)
@@ -80,17 +126,21 @@ xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 ikt 0 kt dc 0 ac 1
 rkt kt 0 1k
 
-
 .control
 set num_threads=1
-* the blocks at the held vtune and code (hold.inc's variables; the top bit's finger is on at 0)
+* operating points by a pseudo-transient: gmin stepping reported success on garbage here
+* (notes/operating-point.md)
+optran 0 0 1 50n 20u 0
+* (1) the master's balance
+save v(vtm)
+tran 1n 14u
+meas tran vt_hold avg v(vtm) from=12u to=14u
+wrdata m_vtune.dat v(vtm)
+set vth = $&vt_hold
+destroy all
+delete all
 alter vtl dc = $vth
-let vf0v = $c0 * $vth
-let vf1v = $c1 * $vth
-let vf2v = (1 - $c2) * $vth
-alter vfs0 dc = vf0v
-alter vfs1 dc = vf1v
-alter vfs2 dc = vf2v
+* (2) and (3): one AC sweep for the ladder and every block
 save v(outp) v(outn) i(vopa) i(vona) i(vipa) i(vina) i(voha) i(vonh) i(viha) i(vinh) i(vopi) i(voni)
 + i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vcu) v(vtl)
 ac dec 50 10k 20meg
@@ -138,22 +188,17 @@ wrdata m_dc_in.dat i(vopi) - i(voni)
 * (each noise run makes two plots, the spectrum first: noise1, noise3, ...)
 delete all
 noise v(n1) vsw dec 20 10k 20meg
-setplot previous
-wrdata m_noise1.dat onoise_spectrum
+wrdata m_noise1.dat noise1.onoise_spectrum
 noise v(n2) vsw dec 20 10k 20meg
-setplot previous
-wrdata m_noise2.dat onoise_spectrum
+wrdata m_noise2.dat noise3.onoise_spectrum
 noise v(n3) vsw dec 20 10k 20meg
-setplot previous
-wrdata m_noise3.dat onoise_spectrum
+wrdata m_noise3.dat noise5.onoise_spectrum
 noise v(n4) vsw dec 20 10k 20meg
-setplot previous
-wrdata m_noise4.dat onoise_spectrum
+wrdata m_noise4.dat noise7.onoise_spectrum
 noise v(n5) vsw dec 20 10k 20meg
-setplot previous
-wrdata m_noise5.dat onoise_spectrum
+wrdata m_noise5.dat noise9.onoise_spectrum
 noise v(kt) ikt dec 20 10k 20meg
-setplot previous
-wrdata m_noise_1k.dat onoise_spectrum
+wrdata m_noise_1k.dat noise11.onoise_spectrum
+echo "vtune_v = $vth"
 .endc
 .end

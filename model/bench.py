@@ -1,11 +1,11 @@
-"""Post-processing of benches/model.sp: the state-space model against the held circuit.
+"""Post-processing of benches/model.sp: the state-space model against the transistor ladder.
 
 Run from the project root with SIGNOFF_DIR = the deck's run folder:
 
     python3 model/bench.py
 
 Reads the deck's files (m_*.dat, two-column wrdata), builds model/hlmodel.py's ladder from them,
-applies the band-edge rule of benches/post.py to the model's |H| and the held circuit's on the same
+applies the band-edge rule of benches/post.py to the model's and the transistors' |H| on the same
 sweep, and runs the model's two-tone transients and noise for its dynamic range (the dr row's rule:
 swing where IM3 reaches -40 dBc, noise over 10 kHz to 2 MHz).  Prints
 
@@ -30,6 +30,7 @@ from post import PostError  # noqa: E402
 
 F_REF = hlmodel.ld.F_EDGE          # node admittances and phase leads are taken at the band edge
 V_FIT = 0.3                        # V: the cubic is fitted on |v_id| <= V_FIT (the DC sweep's span)
+SETTLE_TOL = 1e-3                  # V: vtune's means over 4..5 us and 6..7 us of the master's run
 T_RUN, T_SETTLE, DT = 110e-6, 10e-6, 5e-9       # two-tone runs: 20 whole 5 us periods after 10 us
 SWING_START = (0.1, 1.25, 16)      # output Vppd aimed at first, step ratio, runs (a bounded ladder)
 SWING_MORE = 3                     # extra runs, each 1.25x, if none of those reaches -40 dBc
@@ -63,6 +64,24 @@ def cubic_fit(v, i, span=V_FIT):
         raise PostError(f'DC sweep does not span +-{span:g} V')
     (g1, g3), *_ = np.linalg.lstsq(np.column_stack([v[m], v[m] ** 3]), i[m], rcond=None)
     return g1, g3
+
+
+def master_vtune(run):
+    """vtune of the master's closed-loop run: mean over its last 2 us, and its drift."""
+    t, v = _read(run, 'm_vtune.dat')
+
+    def mean(a, b):                                  # time-weighted, the window's ends interpolated
+        m = (t > a) & (t < b)
+        tw = np.concatenate(([a], t[m], [b]))
+        return np.trapezoid(np.interp(tw, t, v), tw) / (b - a)
+
+    if t[-1] < 7e-6 * (1 - 1e-6):
+        raise PostError(f'm_vtune.dat ends at {t[-1] * 1e6:.3g} us, before 7 us')
+    te = t[-1]
+    vt, drift = mean(te - 2e-6, te), mean(te - 1e-6, te) - mean(te - 3e-6, te - 2e-6)
+    if abs(drift) > SETTLE_TOL:
+        raise PostError(f'the master has not settled: vtune moved {drift * 1e3:.2f} mV over its last 3 us')
+    return vt
 
 
 def load_blocks(run):
@@ -127,6 +146,7 @@ def dynamic_range(model, f_noise):
 
 def run(run_dir):
     blocks = load_blocks(run_dir)
+    master_vtune(run_dir)
     topo = hlmodel.read_topology()
     hlmodel.check_against_design(topo)
     model = hlmodel.ladder(blocks, topo)

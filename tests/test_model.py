@@ -140,3 +140,17 @@ def test_bench_without_inputs_fails(tmp_path):
     assert p.returncode != 0
     assert p.stdout == ""
     assert "no such file" in p.stderr
+
+
+def write_vtune(folder, v_of_t):
+    t = np.linspace(0, 7e-6, 7001)
+    np.savetxt(folder / "m_vtune.dat", np.column_stack([t, v_of_t(t)]), fmt="% .8e")
+
+
+def test_master_vtune_mean_and_settling(tmp_path):
+    """Mean of the last 2 us (a chopper ripple averages out); a run still moving is refused."""
+    write_vtune(tmp_path, lambda t: 1.23 + 1e-3 * np.sin(2 * np.pi * t / 250e-9))
+    assert bench.master_vtune(str(tmp_path)) == pytest.approx(1.23, abs=1e-6)
+    write_vtune(tmp_path, lambda t: 1.23 - 0.1 * np.exp(-t / 2e-6))
+    with pytest.raises(post.PostError, match="not settled"):
+        bench.master_vtune(str(tmp_path))

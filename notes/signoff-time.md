@@ -10,6 +10,8 @@ slower, sub-ns steps), tstep 10 ns (5 % faster).
 The next CI run, on the landed tree itself (which had passed in 60 minutes), was stopped at
 120 minutes: the same work takes up to twice as long from one run to the next.
 Fix: ngspice's xtrtol = 7 for every run (notes/sim-xtrtol.md) takes about 45 % of the iterations
-out of every clocked transient; the model bench holds the whole circuit as the ac bench does, in
-place of its 14 us master transient at a 1 ns step beside two copies of the ladder.
+out of every clocked transient.  A model bench on the held whole circuit (its blocks beside it in
+the same deck) was tried and dropped: it took 35 minutes at tt (beside two other runs), since each of its ten
+later operating points and six .noise runs solves the whole circuit again; the model bench keeps
+its master-alone transient (signoff/pending: model_held_reference).
 Run: .ci/run on a clean clone of 1707de9, 8 cores; the CI run after it; dev decks at tt.
