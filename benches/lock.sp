@@ -3,7 +3,7 @@ hound-ladder lock: lock time of the tuning loop from enable, with vtune's margin
 * the logic, built by Verilator (make rtl): several analyses run in one ngspice run here
 .model tune_ctrl_dc d_cosim simulation="$ROOT/build/tune_ctrl_vl.so" delay=0.3n
 .include $ROOT/benches/fixture.inc
-* every device evaluated at every step: with bypass the whole-circuit transient wandered by 1 to 2 mV
+* every device evaluated at every step: with bypass the whole-circuit transient wandered by 2 to 4 mVpp
 * on vtune, the size of the lock window (notes/sim-bypass.md)
 .option bypass=0
 .control
