@@ -178,9 +178,9 @@ wrdata m_cunit_im.dat imag(ycu)
 * the cells' large-signal curves: i_p - i_n against v_id, at the usual tolerances (reltol 1e-3 of
 * currents near 1e-5 A against a cubic term near 1e-6 A at 0.3 V): at reltol 1e-6 the sweep's
 * operating point (pseudo-transient) failed with "timestep too small" at tt and ss_hot, even after an
-* operating point at the usual tolerances (notes/operating-point.md).  20 mV steps (31 points): each
-point's Newton fails here and falls back to a pseudo-transient of the whole deck, about 18 s a point
-at tt (notes/model-dc-sweep.md); a cubic fit needs few points
+* operating point at the usual tolerances (notes/operating-point.md).  20 mV steps (31 points): at
+* each point Newton fails here and falls back to a pseudo-transient of the whole deck, about 18 s a
+* point at tt (notes/model-dc-sweep.md); a cubic fit needs few points
 op
 dc vsw -0.3 0.3 0.02
 wrdata m_dc_pair.dat i(vopa) - i(vona)
