@@ -17,13 +17,13 @@ let hh = mag(v(outp) - v(outn))
 let gsum = hh[0] + hh[20]
 set gsum = $&gsum
 * two-tone runs at increasing output peak-to-peak; post.py interpolates where IM3 reaches -40 dBc
-* and never extrapolates past the largest run
+* and never extrapolates past the largest run; 15 us each: 10 us to settle, one whole 5 us period
 foreach vpp 0.2 0.4 0.7 1.0 1.4
   let amp = $vpp / (2 * $gsum)
   set amp = $&amp
   alter @vt1[sin] = [ 0 $amp 1meg ]
   alter @vt2[sin] = [ 0 $amp 1.2meg ]
-  tran 4n 20u
+  tran 4n 15u
   wrdata dr_$vpp v(outp,outn)
 end
 .endc

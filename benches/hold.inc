@@ -8,8 +8,10 @@
 .control
 set num_threads=1
 * operating points by a pseudo-transient: Newton and gmin stepping reported success on this circuit
-* with nodes that broke KCL (notes/operating-point.md); every DC solution is then checked below
-optran 0 0 0 10n 20u 0
+* with nodes that broke KCL (notes/operating-point.md); every DC solution is then checked below.
+* 50 ns steps over 20 us: the same operating point as 10 ns steps (within 1 mV, on a
+* clkgen gate's inner node) in a third of the time (notes/sim-unit-multiplicity.md)
+optran 0 0 0 50n 20u 0
 save v(vtune) v(xdut.k0) v(xdut.k1) v(xdut.k2) v(vdd) v(xdut.vtc0) v(xdut.vtc1) v(xdut.vtc2) i(vhold)
 tran 5n 23u
 meas tran vt_hold avg v(vtune) from=21u to=23u

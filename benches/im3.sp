@@ -18,11 +18,13 @@ set a05 = $&a05
 set a10 = $&a10
 alter @vt1[sin] = [ 0 $a05 1meg ]
 alter @vt2[sin] = [ 0 $a05 1.2meg ]
-tran 2n 20u
+* 15 us: 10 us to settle, then one whole 5 us period for post.py's DFT (a second period moved the
+* figures by 0.04 to 0.09 dB at tt: notes/signoff-time.md)
+tran 2n 15u
 wrdata im3_a.dat v(outp,outn)
 alter @vt1[sin] = [ 0 $a10 1meg ]
 alter @vt2[sin] = [ 0 $a10 1.2meg ]
-tran 2n 20u
+tran 2n 15u
 wrdata im3_b.dat v(outp,outn)
 .endc
 .end

@@ -9,7 +9,7 @@ hound-ladder lock: lock time of the tuning loop from enable, with vtune's margin
 .control
 set num_threads=1
 * the start's operating point by a pseudo-transient (notes/operating-point.md)
-optran 0 0 0 10n 20u 0
+optran 0 0 0 50n 20u 0
 save v(vtune) v(vdd)
 * en rises at 1 us; the run lasts 40 us after it
 tran 5n 41u

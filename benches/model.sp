@@ -140,6 +140,11 @@ set vth = $&vt_hold
 destroy all
 delete all
 alter vtl dc = $vth
+* the master's ideal integrator is a DC loop of gain 1e5 (100 uA/V into 1 GOhm): pin its vtune to
+* the balance, or Newton fails at every later operating point and each falls back to a
+* pseudo-transient of the whole deck (notes/model-dc-sweep.md)
+alter vt0 dc = $vth
+alter rtl = 1
 * (2) and (3): one AC sweep for the ladder and every block
 save v(outp) v(outn) i(vopa) i(vona) i(vipa) i(vina) i(voha) i(vonh) i(viha) i(vinh) i(vopi) i(voni)
 + i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vcu) v(vtl)
@@ -178,9 +183,9 @@ wrdata m_cunit_im.dat imag(ycu)
 * the cells' large-signal curves: i_p - i_n against v_id, at the usual tolerances (reltol 1e-3 of
 * currents near 1e-5 A against a cubic term near 1e-6 A at 0.3 V): at reltol 1e-6 the sweep's
 * operating point (pseudo-transient) failed with "timestep too small" at tt and ss_hot, even after an
-* operating point at the usual tolerances (notes/operating-point.md).  20 mV steps (31 points): at
-* each point Newton fails here and falls back to a pseudo-transient of the whole deck, about 18 s a
-* point at tt (notes/model-dc-sweep.md); a cubic fit needs few points
+* operating point at the usual tolerances (notes/operating-point.md).  20 mV steps (31 points): a
+* cubic fit needs few points; with the master's loop pinned (above) each point converges by Newton
+* from the one before (notes/model-dc-sweep.md)
 op
 dc vsw -0.3 0.3 0.02
 wrdata m_dc_pair.dat i(vopa) - i(vona)

@@ -6,7 +6,7 @@ hound-ladder power: supply power once locked, clock running, inputs at rest
 .control
 set num_threads=1
 * the start's operating point by a pseudo-transient (notes/operating-point.md)
-optran 0 0 0 10n 20u 0
+optran 0 0 0 50n 20u 0
 save i(vdd) v(vdd)
 tran 5n 23u
 meas tran idd avg i(vdd) from=21u to=23u

@@ -11,13 +11,8 @@ xgt vss on op op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
 xgx1 vss xn xp op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
 xgx2 vss xn xp op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_half
 * loads: one unit per half cell of pairs on the node
-xl1 vdd op on vcmfb vbpc gm_load
-xl2 vdd op on vcmfb vbpc gm_load
-xl3 vdd op on vcmfb vbpc gm_load
-xl4 vdd op on vcmfb vbpc gm_load
-xl5 vdd op on vcmfb vbpc gm_load
-xl6 vdd op on vcmfb vbpc gm_load
-xl7 vdd op on vcmfb vbpc gm_load
+* 7 load units, one a half cell, as one instance of multiplicity 7
+xl vdd op on vcmfb vbpc gm_load n=7
 xcm vdd vss op on vcm vcmfb vbn cmfb
 * integrating MIM, floating (a side: twice the units, plus the cmfb's two units and the devices);
 * the count is trimmed on the transistor ladder at tt: notes/ladder-trim.md

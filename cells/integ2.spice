@@ -5,8 +5,8 @@
 xga vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_half
 * from node 3, inverted
 xgb vss bn bp op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_half
-xl1 vdd op on vcmfb vbpc gm_load
-xl2 vdd op on vcmfb vbpc gm_load
+* 2 load units, one a half cell, as one instance of multiplicity 2
+xl vdd op on vcmfb vbpc gm_load n=2
 xcm vdd vss op on vcm vcmfb vbn cmfb
 * integrating MIM, floating (a side: twice the units, plus the cmfb's two units and the devices);
 * the count is trimmed on the transistor ladder at tt: notes/ladder-trim.md

@@ -6,11 +6,8 @@ xga1 vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
 xga2 vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_half
 * from node 4, inverted
 xgb vss bn bp op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
-xl1 vdd op on vcmfb vbpc gm_load
-xl2 vdd op on vcmfb vbpc gm_load
-xl3 vdd op on vcmfb vbpc gm_load
-xl4 vdd op on vcmfb vbpc gm_load
-xl5 vdd op on vcmfb vbpc gm_load
+* 5 load units, one a half cell, as one instance of multiplicity 5
+xl vdd op on vcmfb vbpc gm_load n=5
 xcm vdd vss op on vcm vcmfb vbn cmfb
 * integrating MIM, floating (a side: twice the units, plus the cmfb's two units and the devices);
 * the count is trimmed on the transistor ladder at tt: notes/ladder-trim.md

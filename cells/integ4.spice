@@ -5,9 +5,8 @@
 xga vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
 * from node 5, inverted
 xgb vss bn bp op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_half
-xl1 vdd op on vcmfb vbpc gm_load
-xl2 vdd op on vcmfb vbpc gm_load
-xl3 vdd op on vcmfb vbpc gm_load
+* 3 load units, one a half cell, as one instance of multiplicity 3
+xl vdd op on vcmfb vbpc gm_load n=3
 xcm vdd vss op on vcm vcmfb vbn cmfb
 * integrating MIM, floating (a side: twice the units, plus the cmfb's two units and the devices);
 * the count is trimmed on the transistor ladder at tt: notes/ladder-trim.md

@@ -3,24 +3,12 @@
 * ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc vbpc vcm.  ap/an: node 4; op/on: the filter output.
 * C dV5/dt = 10 (G/2) X4 - ((G/2) + G_load) V5.  Pairs 11 half cells = 660 uA; loads 11 units.
 .subckt integ5 vdd vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc vbpc vcm
-xga1 vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
-xga2 vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
-xga3 vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
-xga4 vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
-xga5 vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
+* from node 4: 5 gm_pair (10 half cells) as one instance of multiplicity 5
+xga vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair n=5
 * termination: one half cell from this node to itself, inverted
 xgt vss on op op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_half
-xl1 vdd op on vcmfb vbpc gm_load
-xl2 vdd op on vcmfb vbpc gm_load
-xl3 vdd op on vcmfb vbpc gm_load
-xl4 vdd op on vcmfb vbpc gm_load
-xl5 vdd op on vcmfb vbpc gm_load
-xl6 vdd op on vcmfb vbpc gm_load
-xl7 vdd op on vcmfb vbpc gm_load
-xl8 vdd op on vcmfb vbpc gm_load
-xl9 vdd op on vcmfb vbpc gm_load
-xl10 vdd op on vcmfb vbpc gm_load
-xl11 vdd op on vcmfb vbpc gm_load
+* 11 load units, one a half cell, as one instance of multiplicity 11
+xl vdd op on vcmfb vbpc gm_load n=11
 xcm vdd vss op on vcm vcmfb vbn cmfb
 * integrating MIM, floating (a side: twice the units, plus the cmfb's two units and the devices);
 * the count is trimmed on the transistor ladder at tt: notes/ladder-trim.md

@@ -11,8 +11,8 @@ xchi vrefp vrefn gip gin c1 c1b c2 c2b vdd vss chopper
 xg vss gip gin dp dn vtm vtcm0 vtcm1 vtcm2 vbn vbncm gm_pair
 xcho dp dn xp xn c1 c1b c2 c2b vdd vss chopper
 * loads and common-mode feedback of a full cell, on the X side of the output chopper
-xl1 vdd xp xn vcmfb vbpcm gm_load
-xl2 vdd xp xn vcmfb vbpcm gm_load
+* 2 load units, one a half cell, as one instance of multiplicity 2
+xl vdd xp xn vcmfb vbpcm gm_load n=2
 * cascode gates through their own RC: X's switched-capacitor kicks reach the cascodes' gates
 * (95 mVpp on the shared vbnc line, 14 on vbpc) and, from there, every ladder cell and vtune
 * l=100 um of res_high_po (about 100 kOhm) and 10 MIM units (2 pF): 0.2 us, 20 x at 16 MHz

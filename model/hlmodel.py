@@ -235,15 +235,16 @@ def read_topology(root=ROOT):
         mim.append(units[0])
         wire.append(float(np.mean([_spice_number(p['value']) for _, nodes, master, p in inst
                              if master == 'c' and ('op' in nodes or 'on' in nodes)] or [0.0])))
-        for name, nodes, master, _ in inst:
+        for name, nodes, master, p in inst:
             if master not in GM_TYPES:
                 continue
+            n = int(p.get('n', 1))        # cells in parallel as one instance (multiplicity)
             a, b, c, d = (pm.get(n, n) for n in nodes[1:5])
             (j, sa), (jb, sb) = pol[a], pol[b]
             (ko, sc), (kd, sd) = pol[c], pol[d]
             if j != jb or ko != kd or sa != -sb or sc != -sd or ko != k:
                 raise ValueError(f'integ{k + 1}.{name}: inputs or outputs are not one node pair')
-            cells.append(Cell(k, j, sa * sc, kind=master))
+            cells.append(Cell(k, j, sa * sc * n, kind=master))
     return Topology(cells, mim, cmfb_units, wire)
 
 

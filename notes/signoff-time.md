@@ -15,3 +15,21 @@ the same deck) was tried and dropped: it took 35 minutes at tt (beside two other
 later operating points and six .noise runs solves the whole circuit again; the model bench keeps
 its master-alone transient (signoff/pending: model_held_reference).
 Run: .ci/run on a clean clone of 1707de9, 8 cores; the CI run after it; dev decks at tt.
+
+## Second cut (the landed CI of 5e25272 took 107 minutes)
+
+Seen: the clean-clone run of 5e25272 passed but took 107 minutes, over the issue's 90 and the
+project's 60.  One bench at tt, 8 at once: ac 460 s, im3 722 s, dr 971 s, lock 914 s, power
+414 s, model 806 s, master 98 s.
+Cause: the whole-circuit transients (held ac, im3, dr, power, lock) load 507 transistors at
+about 66 steps a clock period; im3 and dr ran 20 us transients (10 us to settle and two 5 us
+periods of the 200 kHz two-tone grid); the model bench solved every DC-sweep point by a
+pseudo-transient (notes/model-dc-sweep.md).
+Fix: parallel units as one instance of multiplicity n (notes/sim-unit-multiplicity.md), 50 ns
+start steps, the model bench's master pinned at its balance, and im3 and dr on one whole 5 us
+period after the 10 us settle (15 us): the second period moved the figures by 0.04 to 0.09 dB at
+tt.  One bench at tt, 8 at once: ac 344 s, im3 539 s (20 us), dr 639 s (20 us), lock 668 s,
+power 325 s, model 503 s, master 115 s.  Tried, no gain: abstol, vntol, chgtol, itl4; KLU far
+slower.
+Run: `signoff sim` at tt, --samples 0, on 5e25272 and on this change (the 15 us transients
+after it); the clean-clone CI of this change gives the whole time.
