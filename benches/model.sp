@@ -129,8 +129,10 @@ rkt kt 0 1k
 .control
 set num_threads=1
 * operating points by a pseudo-transient: gmin stepping reported success on garbage here
-* (notes/operating-point.md)
-optran 0 0 1 50n 20u 0
+* (notes/operating-point.md).  The first without source stepping, as in the held benches: at
+* ss_cold source stepping failed and left the pseudo-transient a start from which it failed too
+* (notes/model-op-start.md)
+optran 0 0 0 50n 20u 0
 * (1) the master's balance
 save v(vtm)
 tran 1n 14u
@@ -145,6 +147,9 @@ alter vtl dc = $vth
 * pseudo-transient of the whole deck (notes/model-dc-sweep.md)
 alter vt0 dc = $vth
 alter rtl = 1
+* the later operating points with source stepping first: without it one of the DC sweep's points
+* at ff_cold took over 10 minutes (notes/model-op-start.md)
+optran 0 0 1 50n 20u 0
 * (2) and (3): one AC sweep for the ladder and every block
 save v(outp) v(outn) i(vopa) i(vona) i(vipa) i(vina) i(voha) i(vonh) i(viha) i(vinh) i(vopi) i(voni)
 + i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vcu) v(vtl)
