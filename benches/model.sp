@@ -143,8 +143,8 @@ destroy all
 delete all
 alter vtl dc = $vth
 * the master's ideal integrator is a DC loop of gain 1e5 (100 uA/V into 1 GOhm): pin its vtune to
-* the balance, or Newton fails at every later operating point and each falls back to a
-* pseudo-transient of the whole deck (notes/model-dc-sweep.md)
+* the balance, or every later operating point's pseudo-transient of the whole deck takes about
+* 18 s (notes/model-dc-sweep.md)
 alter vt0 dc = $vth
 alter rtl = 1
 * the later operating points with source stepping first: without it one of the DC sweep's points
@@ -189,8 +189,8 @@ wrdata m_cunit_im.dat imag(ycu)
 * currents near 1e-5 A against a cubic term near 1e-6 A at 0.3 V): at reltol 1e-6 the sweep's
 * operating point (pseudo-transient) failed with "timestep too small" at tt and ss_hot, even after an
 * operating point at the usual tolerances (notes/operating-point.md).  20 mV steps (31 points): a
-* cubic fit needs few points; with the master's loop pinned (above) each point converges by Newton
-* from the one before (notes/model-dc-sweep.md)
+* cubic fit needs few points; each point still falls back to a pseudo-transient, which settles at
+* once with the master's loop pinned (above) (notes/model-dc-sweep.md)
 op
 dc vsw -0.3 0.3 0.02
 wrdata m_dc_pair.dat i(vopa) - i(vona)

@@ -33,3 +33,8 @@ power 325 s, model 503 s, master 115 s.  Tried, no gain: abstol, vntol, chgtol, 
 slower.
 Run: `signoff sim` at tt, --samples 0, on 5e25272 and on this change (the 15 us transients
 after it); the clean-clone CI of this change gives the whole time.
+The clean-clone .ci/run of 774391e (this change and the two after it) took 19.4 minutes here
+(sign-off 1127 s; ac 98 to 227 s a run, dr 201 to 494, lock 202 to 446, model 116 to 205).  Much of
+that is the machine: on this one the ac bench at tt took 93 s with two runs at once, 98 s with
+four and 107 to 112 s with eight, against 344 s for the same tree, eight at once, on the machine
+of the survey above.  So CI's own machine can take three times as long as the figures here.
