@@ -107,6 +107,11 @@ def main(argv):
     status = {}
     for it in rep.get('checks', {}).get('spec', {}).get('items', []):
         status[it['name']] = it.get('status', '')
+    # stretch rows are not items: the report judges them in a note ("stretch row NAME, missed ...")
+    for n in rep.get('checks', {}).get('spec', {}).get('notes', []):
+        m = re.match(r'stretch row (\S+), (missed|met)\b', n)
+        if m:
+            status.setdefault(m.group(1), f'{m.group(2)} (stretch, not gated)')
 
     head = '| row | limit | ' + ' | '.join(CORNERS) + ' | mismatch (30, tt) | status |'
     lines = [head, '|' + '---|' * (len(CORNERS) + 4)]
@@ -116,7 +121,7 @@ def main(argv):
         samples = [v for w, v in rows.get(name, []) if 'sample' in w]
         mm = f'{min(samples):.4g} to {max(samples):.4g}' if samples else ''
         lines.append(f'| {text} ({unit}) | {limit} | ' + ' | '.join(cells) + f' | {mm} | '
-                     f'{status.get(name, "not measured")} |')
+                     f'{status.get(name, "no verdict in the report" if got or samples else "not measured")} |')
     table = '\n'.join(lines)
 
     more = ['| figure | bench | ' + ' | '.join(CORNERS) + ' |', '|' + '---|' * (len(CORNERS) + 2)]

@@ -10,9 +10,9 @@ signal path.
 
 Status: first cut on transistors (schematics, no layout).  Not signed off: the sign-off ends in
 SIGNOFF OPEN, with every miss on signoff/pending with its figure and reason.  At the typical corner
-the band edge, ripple, attenuation, IM3 and power rows are met and the lock time is not (ripple on
-the tuning line); the other corners, mismatch and dynamic range miss, mostly because the tuning
-master's balance drifts over the corners (docs/review.md, R4 to R6).
+the band edge, ripple, attenuation, IM3, lock time and power rows are met; the other corners,
+mismatch and dynamic range miss, mostly because the tuning master's balance drifts over the corners
+and the transconductors lose headroom hot (docs/review.md).
 
 ## Block diagram
 
@@ -42,28 +42,28 @@ The table is written from the sign-off's report by docs/make_datasheet.py (a gen
 not edit by hand); the datasheet (docs/datasheet.md) has every figure with its source.
 
 <!-- results:begin -->
-From the sign-off run of 2026-12-22 01:40 on commit ba1225f (verdict FAIL), transistor-level schematics:
+From the sign-off run of 2026-12-22 23:34 on commit 04e709c (verdict OPEN), transistor-level schematics:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (30, tt) | status |
 |---|---|---|---|---|---|---|---|
-| band edge (end of the ripple band) (MHz) | 1.9 to 2.1 | 2.061 | 1.259 | 3.387 | 1.986 |  | fail |
-| band edge, 30 mismatch samples at tt (MHz) | 1.9 to 2.1 |  |  |  |  | 1.07 to 2.208 | fail |
-| passband ripple (dB) | at most 1.0 | 0.8635 | 0.3485 | 1.074 | 0.8413 |  | fail |
-| attenuation at 6 MHz (dB) | at least 55 | 55.83 | 59.84 | 36.49 | 56.11 |  | fail |
-| attenuation at 6 MHz (stretch) (dB) | at least 60 | 55.83 | 59.84 | 36.49 | 56.11 |  | not measured |
-| two-tone IM3 at 0.5 Vppd (dBc) | at most -40 | -44.62 | -33.14 | -42.84 | -38.68 |  | fail |
-| two-tone IM3 at 1 Vppd (stretch) (dBc) | at most -40 | -39.41 | -21.99 | -33.59 | -40.42 |  | not measured |
-| dynamic range, 10 kHz to 2 MHz (dB) | at least 60 |  |  |  |  |  | error |
-| lock time from enable (us) | at most 20 |  |  |  |  |  | error |
-| power (tt, 1.8 V, 27 C) (mW) | at most 5.5 | 3.789 |  |  |  |  | pass |
-| model against transistors, band edge (%) | at most 3 |  |  |  |  |  | error |
+| band edge (end of the ripple band) (MHz) | 1.9 to 2.1 | 1.976 | 1.183 | 3.353 | 1.822 |  | fail |
+| band edge, 30 mismatch samples at tt (MHz) | 1.9 to 2.1 |  |  |  |  | 1.456 to 2.129 | fail |
+| passband ripple (dB) | at most 1.0 | 0.8496 | 0.3167 | 1.071 | 0.8133 |  | fail |
+| attenuation at 6 MHz (dB) | at least 55 | 57.38 | 61.39 | 36.95 | 59.41 |  | fail |
+| attenuation at 6 MHz (stretch) (dB) | at least 60 | 57.38 | 61.39 | 36.95 | 59.41 |  | missed (stretch, not gated) |
+| two-tone IM3 at 0.5 Vppd (dBc) | at most -40 | -44.14 | -31.83 | -42.28 | -38.34 |  | fail |
+| two-tone IM3 at 1 Vppd (stretch) (dBc) | at most -40 | -37.59 | -20.62 | -33.29 | -37.85 |  | missed (stretch, not gated) |
+| dynamic range, 10 kHz to 2 MHz (dB) | at least 60 | 50.84 | 40.72 | 52.51 | 41.72 |  | fail |
+| lock time from enable (us) | at most 20 | 8.745 | 37.8 | 7.109 | 40 |  | fail |
+| power (tt, 1.8 V, 27 C) (mW) | at most 5.5 | 3.788 |  |  |  |  | pass |
+| model against transistors, band edge (%) | at most 3 | 0.1599 | 0.484 | 0.1057 | 2.975 |  | pass |
 <!-- results:end -->
 
-That run (CI's script on a clean clone, 72 minutes of sign-off on 8 cores) ended in SIGNOFF FAIL
-only because two of its misses (clkgen_gap_21 at ff_cold, model_band_edge) were not yet on the
-pending list; both are listed now, with the rows' figures.  At tt the project's first-cut rows for
-band edge (2.061 MHz), ripple (0.86 dB), attenuation (55.8 dB) and IM3 (-44.6 dBc) are met, and
-power (3.79 mW); lock time (39.99 us) is not.  docs/datasheet.md has every figure and its run.
+That run is CI's script on a clean clone: 19.9 minutes on 8 cores (sign-off 1150 s), ending in
+SIGNOFF OPEN.  At tt the project's first-cut rows for band edge (1.976 MHz), ripple (0.85 dB),
+attenuation (57.4 dB), IM3 (-44.1 dBc) and lock time (8.7 us) are met, and power (3.79 mW).
+The model row at ff_cold (2.97 %) sits at its limit by a simulation spread, not a design margin
+(notes/model-op-start.md).  docs/datasheet.md has every figure and its run.
 
 ## Commands
 
