@@ -30,7 +30,7 @@ from post import PostError  # noqa: E402
 
 F_REF = hlmodel.ld.F_EDGE          # node admittances and phase leads are taken at the band edge
 V_FIT = 0.3                        # V: the cubic is fitted on |v_id| <= V_FIT (the DC sweep's span)
-SETTLE_TOL = 1e-3                  # V: vtune's means over 4..5 us and 6..7 us of the master's run
+SETTLE_TOL = 1e-3                  # V: vtune's mean over the master run's last 1 us against the 1 us two before
 T_RUN, T_SETTLE, DT = 110e-6, 10e-6, 5e-9       # two-tone runs: 20 whole 5 us periods after 10 us
 SWING_START = (0.1, 1.25, 16)      # output Vppd aimed at first, step ratio, runs (a bounded ladder)
 SWING_MORE = 3                     # extra runs, each 1.25x, if none of those reaches -40 dBc

@@ -200,7 +200,7 @@ def read_subckts(path):
 
 @dataclass
 class Topology:
-    cells: list            # Cell(k, j, sign, kind=type): one per transconductor, in node k's cell
+    cells: list            # Cell(k, j, sign x multiplicity, kind=type): one per instance, in node k's cell
     mim_units: list        # floating MIM units of each node's integrating capacitor
     cmfb_units: int        # MIM units of the cmfb on each side of its node (to AC grounds)
     wire_f: list           # the integ cells' wire-load estimate per side (F)
@@ -238,13 +238,13 @@ def read_topology(root=ROOT):
         for name, nodes, master, p in inst:
             if master not in GM_TYPES:
                 continue
-            n = int(p.get('n', 1))        # cells in parallel as one instance (multiplicity)
+            mult = int(p.get('n', 1))     # cells in parallel as one instance
             a, b, c, d = (pm.get(n, n) for n in nodes[1:5])
             (j, sa), (jb, sb) = pol[a], pol[b]
             (ko, sc), (kd, sd) = pol[c], pol[d]
             if j != jb or ko != kd or sa != -sb or sc != -sd or ko != k:
                 raise ValueError(f'integ{k + 1}.{name}: inputs or outputs are not one node pair')
-            cells.append(Cell(k, j, sa * sc * n, kind=master))
+            cells.append(Cell(k, j, sa * sc * mult, kind=master))
     return Topology(cells, mim, cmfb_units, wire)
 
 
