@@ -61,6 +61,59 @@ MORE = [
     ('loop_ota', 'offset_max_mv', 'loop OTA systematic offset', 'mV'),
     ('clkgen', 'gap_ph21_ns', 'clkgen non-overlap ph2 to ph1', 'ns'),
     ('wincomp', 'idd_ua', 'window comparator current', 'uA'),
+    # the rest of what each bench prints
+    ('ac', 'code', 'coarse code held (end of the lock transient)', 'code'),
+    ('im3', 'vtune_held_v', 'im3 run: vtune held', 'V'),
+    ('im3', 'hold_err_mv', 'im3 run: vtune against the held value', 'mV'),
+    ('im3', 'finger_err_mv', 'im3 run: worst finger line', 'mV'),
+    ('im3', 'code', 'im3 run: coarse code held', 'code'),
+    ('im3', 'im3_1vpp_vppd', 'output swing of the 1 Vppd IM3 run', 'Vppd'),
+    ('dr', 'vtune_held_v', 'dr run: vtune held', 'V'),
+    ('dr', 'hold_err_mv', 'dr run: vtune against the held value', 'mV'),
+    ('dr', 'finger_err_mv', 'dr run: worst finger line', 'mV'),
+    ('dr', 'code', 'dr run: coarse code held', 'code'),
+    ('dr', 'swing_bounded', 'swing search stopped at its largest run (1 = yes)', ''),
+    ('lock', 'margin_lo_v', 'vtune margin to vss', 'V'),
+    ('lock', 'never_locked', 'never within 2 mV of its final value (1 = yes)', ''),
+    ('gm_pair', 'dg_dvtune_pct_per_10mv', 'gm_pair G against vtune', '%/10 mV'),
+    ('integ', 'fu_mhz', 'node 2 unity-gain frequency', 'MHz'),
+    ('master', 'vbal_v', 'master: balance vtune, chopping on', 'V'),
+    ('master', 'vbal_nochop_v', 'master: balance vtune, chopping off', 'V'),
+    ('master', 'balance_err_nochop_pct', 'master: G at balance against f_clk C_sc, chopping off', '%'),
+    ('model', 'vtune_v', 'model bench: master balance (ideal loop)', 'V'),
+    ('model', 'tr_edge_mhz', 'model bench: transistor ladder band edge at that vtune', 'MHz'),
+    ('model', 'model_ripple_db', 'model: passband ripple', 'dB'),
+    ('loop_ota', 'ugf_khz', 'loop OTA unity-gain frequency on 20 pF', 'kHz'),
+    ('loop_ota', 'a0_db', 'loop OTA DC gain (mid range)', 'dB'),
+    ('loop_ota', 'a0_min_db', 'loop OTA DC gain, least over the output range', 'dB'),
+    ('loop_ota', 'offset_mv', 'loop OTA systematic offset (mid range)', 'mV'),
+    ('loop_ota', 'vout_max_v', 'loop OTA highest output', 'V'),
+    ('loop_ota', 'vout_min_v', 'loop OTA lowest output', 'V'),
+    ('loop_ota', 'slew_v_per_us', 'loop OTA slew on 20 pF', 'V/us'),
+    ('loop_ota', 'preset_err_mv', 'loop OTA output against vpreset in reset', 'mV'),
+    ('loop_ota', 'release_step_mv', 'loop OTA step at reset release', 'mV'),
+    ('loop_ota', 'idd_ua', 'loop OTA supply current with its bias', 'uA'),
+    ('clkgen', 'gap_ph12_ns', 'clkgen non-overlap ph1 to ph2', 'ns'),
+    ('clkgen', 'gap_c21_ns', 'clkgen non-overlap c2 to c1', 'ns'),
+    ('clkgen', 'gap_c12_ns', 'clkgen non-overlap c1 to c2', 'ns'),
+    ('clkgen', 'chop_pos_rise', 'chopper rising edge inside ph2 (0 to 1)', ''),
+    ('clkgen', 'chop_pos_fall', 'chopper falling edge inside ph2 (0 to 1)', ''),
+    ('clkgen', 'chop_margin_ns', 'chopper edges, least distance to a ph2 edge', 'ns'),
+    ('tune_ctrl', 'rst_release_edges', 'tune_ctrl: clk edges from en to the reset release', 'edges'),
+    ('tune_ctrl', 'rst_edge_ns', 'tune_ctrl: reset release after its clk edge', 'ns'),
+    ('tune_ctrl', 'rst_rstb_ns', 'tune_ctrl: rstb rise against rst fall', 'ns'),
+    ('tune_ctrl', 'rst_assert_ns', 'tune_ctrl: reset after en falls', 'ns'),
+    ('tune_ctrl', 'chop_mhz', 'tune_ctrl: chopper frequency', 'MHz'),
+    ('tune_ctrl', 'chop_start_edges', 'tune_ctrl: clk edges from release to the first chop rise', 'edges'),
+    ('tune_ctrl', 'chop_held_v', 'tune_ctrl: chop\'s highest level in reset', 'V'),
+    ('tune_ctrl', 'vtc_code', 'tune_ctrl: coarse code', 'code'),
+    ('wincomp', 'hi_up_v', 'window comparator: hi trips, vtune rising', 'V'),
+    ('wincomp', 'hi_dn_v', 'window comparator: hi releases, vtune falling', 'V'),
+    ('wincomp', 'lo_up_v', 'window comparator: lo releases, vtune rising', 'V'),
+    ('wincomp', 'lo_dn_v', 'window comparator: lo trips, vtune falling', 'V'),
+    ('wincomp', 'hyst_hi_mv', 'window comparator: hysteresis of hi', 'mV'),
+    ('wincomp', 'hyst_lo_mv', 'window comparator: hysteresis of lo', 'mV'),
+    ('wincomp', 'delay_us', 'window comparator: response to a step 0.1 V past vwh', 'us'),
 ]
 
 
@@ -100,8 +153,14 @@ def main(argv):
     for r in csv.DictReader(open(values)):
         rows.setdefault(r['row'], []).append((r['where'], float(r['value'])))
     figs = figures(spec_dir)
-    commit = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or 'unknown'
+    # the commit of the tree that made the run (the run folder lies in that tree's build/), not of
+    # the tree that writes the datasheet
+    run_dir = os.path.dirname(os.path.abspath(report))
+    def git(*args):
+        return subprocess.run(['git', *args], cwd=run_dir, capture_output=True, text=True).stdout
+    commit = git('rev-parse', '--short', 'HEAD').strip() or 'unknown'
+    if commit != 'unknown' and git('status', '--porcelain', '--untracked-files=no').strip():
+        commit += ' with uncommitted changes'
     when = datetime.datetime.fromtimestamp(os.path.getmtime(report)).strftime('%Y-%m-%d %H:%M')
     run_name = f'sign-off run of {when} on commit {commit} (verdict {rep.get("verdict")})'
     status = {}
@@ -127,7 +186,8 @@ def main(argv):
     more = ['| figure | bench | ' + ' | '.join(CORNERS) + ' |', '|' + '---|' * (len(CORNERS) + 2)]
     for bench, fig, text, unit in MORE:
         cells = [fmt(figs.get((bench, c), {}).get(fig)) for c in CORNERS]
-        more.append(f'| {text} ({unit}) | {bench} | ' + ' | '.join(cells) + ' |')
+        label = f'{text} ({unit})' if unit else text
+        more.append(f'| {label} | {bench} | ' + ' | '.join(cells) + ' |')
 
     ds = f"""# hound-ladder datasheet
 

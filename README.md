@@ -36,6 +36,19 @@ node 1's input) is an lvt pair with split current sinks and a triode lvt degener
 sources: a fine device (gate vtune) and three binary coarse fingers.  The ladder is a leapfrog of
 the doubly terminated LC prototype, its nodes scaled in half cells (model/ladder_design.py).
 
+## Ports (cells/hound_ladder.spice)
+
+| port | direction | level | what |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply for the filter, the tuning loop and the logic |
+| inp, inn | in | 0.9 V common mode | baseband from the mixer, through 1 kOhm a side |
+| outp, outn | out | node common mode (vcm) | to the ADC driver: 2 pF a side and 10 kOhm differential |
+| clk | in | 0 to vdd, 1 ns edges | 16 MHz: the switched-capacitor resistors, chopper and logic |
+| en | in | 0 to vdd | 1 runs the tuning loop; 0 resets it (vtune to vpreset, master and loop integrator reset) |
+| iref | in | 10 uA sunk | reference current of the bias block |
+| vtune | test | 0.9 to 1.45 V | the fine tuning line; benches observe it and hold it |
+| tc0, tc1, tc2 | test in | 0 to vdd | forced coarse code, OR-ed with tune_ctrl's; tie low in use |
+
 ## Results
 
 The table is written from the sign-off's report by docs/make_datasheet.py (a generated block: do

@@ -53,6 +53,58 @@ AC, IM3 and noise with vtune held at its locked value.  Corners: tt (1.8 V, 27 C
 | loop OTA systematic offset (mV) | loop_ota | 0.1284 | 0.1745 | 0.09309 | 0.1461 |
 | clkgen non-overlap ph2 to ph1 (ns) | clkgen | 0.7815 | 1.276 | 1.105 | 0.3909 |
 | window comparator current (uA) | wincomp | 12.38 | 12.35 | 12.23 | 12.39 |
+| coarse code held (end of the lock transient) (code) | ac | 4 | 4 | 4 | 4 |
+| im3 run: vtune held (V) | im3 | 1.254 | 1.226 | 1.223 | 1.212 |
+| im3 run: vtune against the held value (mV) | im3 | 0.001483 | -0.001611 | 0.001379 | 0.002913 |
+| im3 run: worst finger line (mV) | im3 | 7.972e-06 | 4.025e-05 | 5.397e-06 | 3.161e-06 |
+| im3 run: coarse code held (code) | im3 | 4 | 4 | 4 | 4 |
+| output swing of the 1 Vppd IM3 run (Vppd) | im3 | 1.022 | 1.159 | 1.055 | 0.977 |
+| dr run: vtune held (V) | dr | 1.254 | 1.226 | 1.223 | 1.212 |
+| dr run: vtune against the held value (mV) | dr | 0.001483 | -0.001611 | 0.001379 | 0.002913 |
+| dr run: worst finger line (mV) | dr | 7.972e-06 | 4.025e-05 | 5.397e-06 | 3.161e-06 |
+| dr run: coarse code held (code) | dr | 4 | 4 | 4 | 4 |
+| swing search stopped at its largest run (1 = yes) | dr | 0 | 0 | 0 | 0 |
+| vtune margin to vss (V) | lock | 1.253 | 1.217 | 1.224 | 1.22 |
+| never within 2 mV of its final value (1 = yes) | lock | 0 | 0 | 0 | 0 |
+| gm_pair G against vtune (%/10 mV) | gm_pair | 1.983 | 1.809 | 1.956 | 2.112 |
+| node 2 unity-gain frequency (MHz) | integ | 1.221 | 1.11 | 1.943 | 1.472 |
+| master: balance vtune, chopping on (V) | master | 1.247 | 1.233 | 1.221 | 1.219 |
+| master: balance vtune, chopping off (V) | master | 1.234 | 1.21 | 1.213 | 1.213 |
+| master: G at balance against f_clk C_sc, chopping off (%) | master | -12.69 | -25.18 | -24.25 | -3.988 |
+| model bench: master balance (ideal loop) (V) | model | 1.236 | 1.234 | 1.211 | 1.213 |
+| model bench: transistor ladder band edge at that vtune (MHz) | model | 1.881 | 1.21 | 3.279 | 1.775 |
+| model: passband ripple (dB) | model | 0.8343 | 0.3256 | 1.077 | 0.8085 |
+| loop OTA unity-gain frequency on 20 pF (kHz) | loop_ota | 121.3 | 109.2 | 133.8 | 134.9 |
+| loop OTA DC gain (mid range) (dB) | loop_ota | 75.29 | 72.91 | 73.6 | 75.35 |
+| loop OTA DC gain, least over the output range (dB) | loop_ota | 42.52 | 36.58 | 53.43 | 53.39 |
+| loop OTA systematic offset (mid range) (mV) | loop_ota | 0.04618 | 0.04887 | 0.05247 | 0.05156 |
+| loop OTA highest output (V) | loop_ota | 1.8 | 1.62 | 1.62 | 1.98 |
+| loop OTA lowest output (V) | loop_ota | 0.0005688 | 0.0002613 | 6.19e-05 | 0.002226 |
+| loop OTA slew on 20 pF (V/us) | loop_ota | 0.05699 | 0.05692 | 0.05372 | 0.05537 |
+| loop OTA output against vpreset in reset (mV) | loop_ota | 0.004 | 0.004 | 0.004 | 0.004 |
+| loop OTA step at reset release (mV) | loop_ota | -3.102 | -3.402 | -2.746 | -2.767 |
+| loop OTA supply current with its bias (uA) | loop_ota | 9.474 | 9.485 | 9.342 | 9.451 |
+| clkgen non-overlap ph1 to ph2 (ns) | clkgen | 1.039 | 1.436 | 1.534 | 0.6777 |
+| clkgen non-overlap c2 to c1 (ns) | clkgen | 0.9388 | 1.144 | 1.742 | 0.7342 |
+| clkgen non-overlap c1 to c2 (ns) | clkgen | 0.9388 | 1.144 | 1.742 | 0.7342 |
+| chopper rising edge inside ph2 (0 to 1) | clkgen | 0.4688 | 0.8778 | 0.8378 | 0.2568 |
+| chopper falling edge inside ph2 (0 to 1) | clkgen | 0.4689 | 0.8778 | 0.8381 | 0.2568 |
+| chopper edges, least distance to a ph2 edge (ns) | clkgen | 10.19 | 2.231 | 2.487 | 6.15 |
+| tune_ctrl: clk edges from en to the reset release (edges) | tune_ctrl | 2 | 2 | 2 | 2 |
+| tune_ctrl: reset release after its clk edge (ns) | tune_ctrl | 0.65 | 0.65 | 0.65 | 0.65 |
+| tune_ctrl: rstb rise against rst fall (ns) | tune_ctrl | 0 | 0 | 0 | 0 |
+| tune_ctrl: reset after en falls (ns) | tune_ctrl | 0.65 | 0.65 | 0.65 | 0.65 |
+| tune_ctrl: chopper frequency (MHz) | tune_ctrl | 4 | 4 | 4 | 4 |
+| tune_ctrl: clk edges from release to the first chop rise (edges) | tune_ctrl | 2 | 2 | 2 | 2 |
+| tune_ctrl: chop's highest level in reset (V) | tune_ctrl | 0 | 0 | 0 | 0 |
+| tune_ctrl: coarse code (code) | tune_ctrl | 4 | 4 | 4 | 4 |
+| window comparator: hi trips, vtune rising (V) | wincomp | 1.4 | 1.4 | 1.4 | 1.4 |
+| window comparator: hi releases, vtune falling (V) | wincomp | 1.399 | 1.399 | 1.399 | 1.399 |
+| window comparator: lo releases, vtune rising (V) | wincomp | 1.001 | 1.002 | 1.001 | 1.001 |
+| window comparator: lo trips, vtune falling (V) | wincomp | 1 | 1 | 1 | 1 |
+| window comparator: hysteresis of hi (mV) | wincomp | 1.008 | 1.448 | 0.643 | 0.99 |
+| window comparator: hysteresis of lo (mV) | wincomp | 1.082 | 1.022 | 0.999 | 0.923 |
+| window comparator: response to a step 0.1 V past vwh (us) | wincomp | 0.2238 | 0.2393 | 0.2439 | 0.2147 |
 
 ## Plots
 
