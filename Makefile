@@ -1,9 +1,4 @@
-# hound-ladder: the logic built for ngspice's d_cosim.
-#   build/tune_ctrl.vvp     Icarus Verilog (simulation="ivlng"): the logic's own bench (one transient)
-#   build/tune_ctrl_vl.so   Verilator, by ngspice's vlnggen: the whole-circuit decks, which run an
-#                           operating point and .ac or .noise after the lock transient in one ngspice
-#                           run; Icarus cannot be started twice in one run (notes/cosim-restart.md)
-# A deck finds them as "$ROOT/build/...".
+# hound-ladder: the logic built for ngspice's d_cosim (decks find it as "$ROOT/build/...").
 
 IVERILOG ?= iverilog
 NGSPICE  ?= ngspice
@@ -13,9 +8,12 @@ BUILD    := build
 all: rtl
 rtl: $(BUILD)/tune_ctrl.vvp $(BUILD)/tune_ctrl_vl.so
 
+# Icarus (simulation="ivlng"): the logic's own bench, one transient
 $(BUILD)/tune_ctrl.vvp: rtl/tune_ctrl.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s tune_ctrl -o $@ $<
 
+# Verilator by vlnggen: the whole-circuit decks, which run .op and .ac or .noise after the lock
+# transient in one ngspice run, where Icarus cannot start twice (notes/cosim-restart.md);
 # vlnggen takes sources named *.v and writes the library beside them
 $(BUILD)/tune_ctrl_vl.so: rtl/tune_ctrl_vl.sv rtl/tune_ctrl.sv | $(BUILD)
 	rm -rf $(BUILD)/vl && mkdir -p $(BUILD)/vl

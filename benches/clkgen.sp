@@ -1,15 +1,11 @@
-clkgen: non-overlap gaps of ph1/ph2 and c1/c2, and where the chopper edges fall inside ph2
-* clk 16 MHz with 1 ns edges; chop is clk/4 changing 0.6 ns after a clk rising edge, as tune_ctrl
-* gives it. 250 fF on every output (the master's switch gates).
-* A gap is measured from the closing phase's switches being off (its ph below 10 % of vdd and its
-* phb above 90 %) to the opening phase's first switch starting to conduct (ph above 10 % or phb
-* below 90 %): conservative against 50 % crossings. chop_pos_* is where the chopper edge (mean of
-* its 50 % crossings) falls inside ph2, 0 at ph2's rise and 1 at its fall (both 50 %);
-* chop_margin_ns is its least distance to either ph2 edge.
+clkgen: non-overlap gaps, and where the chopper edges fall inside ph2
 vdd vdd 0 {vdd}
+* clk 16 MHz, 1 ns edges
 vclk clk 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+* chop = clk/4, changing 0.6 ns after a clk rising edge, as tune_ctrl gives it
 vchop chop 0 pulse(0 {vdd} 198.6n 0.2n 0.2n 124.8n 250n)
 xg vdd 0 clk chop ph1 ph1b ph2 ph2b c1 c1b c2 c2b clkgen
+* 250 fF on every output: the master's switch gates
 cl1 ph1 0 250f
 cl2 ph1b 0 250f
 cl3 ph2 0 250f
@@ -23,13 +19,17 @@ set num_threads=1
 save vdd ph1 ph1b ph2 ph2b c1 c1b c2 c2b
 * step 25 ps: a 20 ps step stalls ngspice at a pulse corner
 tran 25p 1.2u
-* mx, mn: larger and smaller of two; up(x, t0): first time after t0 at which x crosses zero upwards, interpolated
+* mx, mn: larger and smaller of two; up(x, t0): first time after t0 at which x crosses zero
+* upwards, interpolated
 define hd(x) x[0,length(x)-2]
 define tl(x) x[1,length(x)-1]
 define mk(x, t0) (hd(x) lt 0)*(tl(x) ge 0)*(hd(time) gt t0)
 define mx(a, b) (a+b+abs(a-b))/2
 define mn(a, b) (a+b-abs(a-b))/2
 define up(x, t0) vecmin(hd(time) + mk(x,t0)*(-hd(x))/(mk(x,t0)*(tl(x)-hd(x)) + 1 - mk(x,t0))*(tl(time)-hd(time)) + 1 - mk(x,t0))
+* a gap: from the closing phase's switches off (ph below 10 % of vdd, phb above 90 %) to the
+* opening phase's first switch conducting (ph above 10 % or phb below 90 %), conservative
+* against 50 % crossings
 let vd = v(vdd)
 let lo = 0.1*vd
 let hi = 0.9*vd
@@ -52,15 +52,17 @@ let offc1 = mx(up(lo-v(c1), td), up(v(c1b)-hi, td))
 let onc2 = mn(up(v(c2)-lo, td), up(hi-v(c2b), td))
 let gap_c21_ns = (onc1-offc2)*1e9
 let gap_c12_ns = (onc2-offc1)*1e9
-* chopper edges against the ph2 window that holds them
+* chopper edges against the ph2 window that holds them; an edge is the mean of its 50 % crossings
 let er = (up(mid-v(c2), tc) + up(v(c1)-mid, tc))/2
 let r2r = up(v(ph2)-mid, er-35n)
 let r2f = up(mid-v(ph2), r2r)
 let ef = (up(mid-v(c1), td) + up(v(c2)-mid, td))/2
 let f2r = up(v(ph2)-mid, ef-35n)
 let f2f = up(mid-v(ph2), f2r)
+* chop_pos_*: where the edge falls inside ph2, 0 at ph2's rise and 1 at its fall (both 50 %)
 let chop_pos_rise = (er-r2r)/(r2f-r2r)
 let chop_pos_fall = (ef-f2r)/(f2f-f2r)
+* chop_margin_ns: the edges' least distance to either ph2 edge
 let chop_margin_ns = mn(mn(er-r2r, r2f-er), mn(ef-f2r, f2f-ef))*1e9
 print gap_ph21_ns gap_ph12_ns gap_c21_ns gap_c12_ns chop_pos_rise chop_pos_fall chop_margin_ns
 .endc

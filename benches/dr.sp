@@ -1,16 +1,19 @@
-hound-ladder dr: dynamic range over 10 kHz to 2 MHz, swing at -40 dBc IM3 over .noise, tuning held
+hound-ladder dr: dynamic range, tuning held
 .include $ROOT/benches/levels.inc
-* the logic, built by Verilator (make rtl): several analyses run in one ngspice run here
+* tune_ctrl by Verilator (make rtl), which restarts for each analysis (notes/cosim-restart.md)
 .model tune_ctrl_dc d_cosim simulation="$ROOT/build/tune_ctrl_vl.so" delay=0.3n
 .include $ROOT/benches/fixture.inc
+* lock, then tuning held at its locked value
 .include $ROOT/benches/hold.inc
 .control
 set num_threads=1
+* DR: the swing at -40 dBc IM3 against the output noise over 10 kHz to 2 MHz (post.py)
 * the lock's save list would leave .noise with no data: clear it for the noise run
 delete all
 noise v(outp,outn) vid dec 50 10k 3meg
 setplot previous
 wrdata noise.dat onoise_spectrum
+* held gains at the two tones
 save v(outp) v(outn)
 ac lin 21 1meg 1.2meg
 let hh = mag(v(outp) - v(outn))

@@ -1,10 +1,4 @@
-* hold.inc: the lock transient and the hold, shared by every held bench (specification, part 2).
-* The whole circuit runs from enable for 22 us (en at 1 us, so 23 us); vtune is read as its mean over
-* the last 2 us and the coarse code from tune_ctrl's outputs; then the hold switch ties vtune to that
-* value, the clock stops, the logic's code outputs are forced through tc[2:0] (the operating point
-* restarts the logic), and the operating point is checked:
-* hold_err_mv (vtune against the held value) and finger_err_mv (the worst finger line against vtune
-* or 0, as its code bit says).  The bench's own analysis follows in the same run.
+* hold.inc: the held benches' lock transient and hold (specification, part 2)
 .control
 set num_threads=1
 * operating points by a pseudo-transient: Newton and gmin stepping reported success on this circuit
@@ -13,7 +7,9 @@ set num_threads=1
 * clkgen gate's inner node) in a third of the time (notes/sim-unit-multiplicity.md)
 optran 0 0 0 50n 20u 0
 save v(vtune) v(xdut.k0) v(xdut.k1) v(xdut.k2) v(vdd) v(xdut.vtc0) v(xdut.vtc1) v(xdut.vtc2) i(vhold)
+* the whole circuit from enable for 22 us (en at 1 us)
 tran 5n 23u
+* vtune: its mean over the last 2 us; the coarse code from tune_ctrl's outputs
 meas tran vt_hold avg v(vtune) from=21u to=23u
 meas tran k0v find v(xdut.k0) at=23u
 meas tran k1v find v(xdut.k1) at=23u
@@ -30,6 +26,8 @@ set c0 = $&b0
 set c1 = $&b1
 set c2 = $&b2
 set cval = $&code
+* hold: the switch ties vtune to that mean, the clock stops, and the logic's code outputs are
+* forced through tc[2:0] (the operating point restarts the logic)
 alter vhold dc = vt_hold
 alter vholdon dc = 1
 alter vclkon dc = 0
@@ -37,7 +35,9 @@ alter vtc0 dc = b0 * vddv
 alter vtc1 dc = b1 * vddv
 alter vtc2 dc = b2 * vddv
 op
+* hold_err_mv: vtune against the held value
 let hold_err_mv = (v(vtune) - $vth) * 1000
+* finger_err_mv: the worst finger line against vtune or 0, as its code bit says
 let ferr = abs(v(xdut.vtc0) - $c0 * v(vtune))
 let fk = abs(v(xdut.vtc1) - $c1 * v(vtune))
 if fk gt ferr
@@ -52,4 +52,5 @@ echo "vtune_held_v = $vth"
 echo "code = $cval"
 echo "hold_err_mv = $&hold_err_mv"
 echo "finger_err_mv = $&finger_err_mv"
+* the bench's own analysis follows in the same run
 .endc

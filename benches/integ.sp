@@ -1,18 +1,17 @@
-integ: one ladder node (integ2, driven by a half cell): DC gain A0 with its sense resistors,
+integ: node 2's DC gain, unity-gain frequency and parasitic capacitance
 .include $ROOT/cells/integ2.spice
-* unity-gain frequency, and its parasitic capacitance against its MIM.  vtune = 1.3 V, middle code;
-* node 2's other input (from node 3) at the common mode.  C_eff = G / (2 pi f_u), with G of the
-* driving half cell measured in the same run; parasitic = C_eff - the MIM a side.
 vdd vdd 0 {vdd}
 iref 0 iref 10u
 xb vdd 0 iref vbn vbnc vbpc vcm vrefp vrefn vpreset vwl vwh ib_ota ib_wc bias
 vo ib_ota 0 0.8
 vw ib_wc 0 0.8
+* vtune 1.3 V, middle code
 vt vtune 0 1.3
 ev vtc2 0 vtune 0 1
 vid id 0 dc 0 ac 1
 ep ip vcm id 0 0.5
 en in vcm id 0 -0.5
+* node 2 (integ2), driven by a half cell; its other input (from node 3) at the common mode
 xn vdd 0 ip in vcm vcm op on vtune 0 0 vtc2 vbn vbnc vbpc vcm integ2
 * one MIM unit on its own: the unit at this corner
 vcu cu 0 dc 0 ac 1
@@ -24,19 +23,22 @@ xg 0 ip in sp sn vtune 0 0 vtc2 vbn vbnc gm_half
 .control
 set num_threads=1
 ac dec 50 100 100meg
+* A0 with its sense resistors, and f_u
 let hd = db(v(op) - v(on))
 meas ac a0 find hd at=100
 meas ac fu when hd=0
 let gh = mag(i(vsp) - i(vsn))
 meas ac g find gh at=1k
-* MIM a side: 2 x 14 floating units (integ2), and the cmfb's sense and Miller units (one each to nodes that
-* are grounds for the differential signal); the rest is device and wire capacitance, which does not
-* follow the MIM's corner (R4)
 let icu = imag(i(vcu))
 meas ac iu find icu at=1meg
 let cunit = abs(imag(iu)) / (2 * 3.14159265 * 1e6)
+* C_eff = G / (2 pi f_u), with G of the driving half cell from the same run
 let ceff = g / (2 * 3.14159265 * fu)
+* MIM a side: 2 x 14 floating units (integ2), and the cmfb's sense and Miller units (one each to
+* nodes that are grounds for the differential signal)
 let cmim = (2 * 14 + 2) * cunit
+* parasitic = C_eff - the MIM a side: device and wire capacitance, which does not follow the MIM's
+* corner (R4)
 let cpar_pct = (ceff - cmim) / cmim * 100
 let fu_mhz = fu / 1e6
 let a0_db = a0

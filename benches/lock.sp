@@ -1,6 +1,6 @@
-hound-ladder lock: lock time of the tuning loop from enable, with vtune's margin to each rail
+hound-ladder lock: lock time from enable, and vtune's margin to each rail
 .include $ROOT/benches/levels.inc
-* the logic, built by Verilator (make rtl): several analyses run in one ngspice run here
+* tune_ctrl by Verilator (make rtl), which restarts for each analysis (notes/cosim-restart.md)
 .model tune_ctrl_dc d_cosim simulation="$ROOT/build/tune_ctrl_vl.so" delay=0.3n
 .include $ROOT/benches/fixture.inc
 * every device evaluated at every step: with bypass the whole-circuit transient wandered by 2 to 4 mVpp
@@ -14,6 +14,7 @@ save v(vtune) v(vdd)
 * en rises at 1 us; the run lasts 40 us after it
 tran 5n 41u
 wrdata lock.dat v(vtune)
+* margins: vtune's mean over the last 2 us against each rail
 meas tran vfin avg v(vtune) from=39u to=41u
 meas tran vddv find v(vdd) at=41u
 let margin_hi_v = vddv - vfin

@@ -1,8 +1,6 @@
-loop_ota bench: Gm, DC gain and systematic offset over the output range, output range into 20 pF, preset, supply current
-* x1: open output; its DC point is set through a 1e9 s lowpass so out = vset while AC sees the open loop
-* x2: same inputs, out held at vset by a source: Gm = i / vin
-* x3: 20 pF (the tuning line): reset under +0.3 V error, +0.3 V for 40 us, -0.3 V for 40 us, reset at zero error, release
+loop_ota: Gm, A0, offset, output range, preset and supply current
 .param vcm=0.95 vpre=1.2 vset=1.2
+* x1 on a supply of its own: its current
 vdd1 vdd1 0 {vdd}
 vdd vdd 0 {vdd}
 ib1 vdd1 ib1 5u
@@ -11,14 +9,18 @@ ib3 vdd ib3 5u
 vcm cm 0 {vcm}
 vpre vp 0 {vpre}
 vrst0 rst0 0 0
+* x1: open output; its DC point is set through a 1e9 s lowpass so out = vset while AC sees the open loop
 rlp out1 lp 1e9
 clp lp 0 1
 ef inp0 cm vol='vset-v(lp)'
 vac inp inp0 dc 0 ac 1
 vn inn cm 0
 x1 vdd1 0 inp inn out1 ib1 rst0 vp loop_ota
+* x2: same inputs, out held at vset by a source: Gm = i / vin
 x2 vdd 0 inp inn out2 ib2 rst0 vp loop_ota
 vo2 out2 0 {vset}
+* x3 into 20 pF (the tuning line): reset under +0.3 V error, +0.3 V for 40 us, -0.3 V for 40 us,
+* reset at zero error, release
 * large-signal: differential error vd (V), reset rst (0..vdd)
 vd vd 0 pwl(0 0.3 45u 0.3 45.01u -0.3 85u -0.3 85.01u 0)
 vr r3 0 pwl(0 1 5u 1 5.01u 0 85u 0 85.01u 1 90u 1 90.01u 0)
@@ -31,6 +33,7 @@ cl out3 0 20p
 .csparam vprec={vpre}
 .control
 set num_threads=1
+* systematic offset, A0, Gm and current over the output range
 let vl = vector(5)
 let vl[0] = 0.6
 let vl[1] = 0.9
@@ -74,13 +77,16 @@ let gm = gml[2]
 let a0 = a0l[2]
 let os12 = osl[2]
 let idd = iddl[2]
+* x3's large-signal run
 tran 20n 92u 0 100n
 * preset error: at the end of a reset under +0.3 V error, and of one at zero error
 meas tran pbig find v(out3) at=4.9u
+* output range into 20 pF; slew from 1.3 to 1.5 V
 meas tran vmax max v(out3) from=5u to=45u
 meas tran t1 when v(out3)=1.3 rise=1
 meas tran t2 when v(out3)=1.5 rise=1
 meas tran vmin min v(out3) from=45u to=85u
+* reset at zero error, and the step at its release
 meas tran psmall find v(out3) at=89.9u
 meas tran prel find v(out3) at=90.5u
 let pev = vector(2)

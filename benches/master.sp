@@ -1,25 +1,23 @@
-master: balance of the tuning master with vtune forced (R5, R6), chopping on and off
-* The master (clkgen phases from a 16 MHz clk, chop at clk/4) runs 6 us at each forced vtune (finger
-* line vtc2 = vtune: middle code); the mean of X+ - X- over the last 3 us is its error.  The balance
-* vtune is interpolated between the forced values; G of a gm_pair at that vtune (DC, vrefp - vrefn
-* across it) against f_clk C_sc (C_sc measured here: 30 units) is the balance error: how far the
-* loop's G lands from the plan's G = f_clk C_sc.  Chopping off: chop held low (c1 on throughout).
+master: balance error with vtune forced, chopping on and off (R5, R6)
 .include $ROOT/cells/master.spice
 vdd vdd 0 {vdd}
 iref 0 iref 10u
 xb vdd 0 iref vbn vbnc vbpc vcm vrefp vrefn vpreset vwl vwh ib_ota ib_wc bias
 vo ib_ota 0 0.8
 vw ib_wc 0 0.8
+* clkgen phases from a 16 MHz clk, chop at clk/4
 vclk clk 0 pulse(0 {vdd} 5n 1n 1n 30.25n 62.5n)
 vchop chop 0 pulse(0 {vdd} 130n 1n 1n 124n 250n)
 xcg vdd 0 clk chop ph1 ph1b ph2 ph2b c1 c1b c2 c2b clkgen
 vrst rst 0 0
 vrstb rstb 0 {vdd}
+* vtune forced; finger line vtc2 = vtune: middle code
 vt vtune 0 1.25
 ev vtc2 0 vtune 0 1
 xm vdd 0 vrefp vrefn vcm xp xn vtune 0 0 vtc2 vbn vbnc vbpc ph1 ph1b ph2 ph2b c1 c1b c2 c2b
 + rst rstb master
-* a gm_pair on its own between the buffered references: G at the forced vtune
+* a gm_pair on its own between the buffered references: G at the forced vtune (DC, vrefp - vrefn
+* across it)
 vgp gp 0 0.95
 vgn gn 0 0.95
 xg 0 vrefp vrefn gp gn vtune 0 0 vtc2 vbn vbnc gm_pair
@@ -29,16 +27,19 @@ xcs cs 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=30 mult=30
 .control
 set num_threads=1
 save v(xp) v(xn) i(vgp) i(vgn) v(vrefp) v(vrefn) i(vcs)
+* f_clk C_sc, with C_sc measured here
 ac lin 1 1meg 1meg
 let ics = imag(i(vcs))
 let fcsc = abs(ics) * 16e6 / (2 * 3.14159265 * 1e6)
 set fcsc = $&fcsc
+* chopping on, then off: chop held low (c2 on throughout)
 foreach mode 1 0
   if $mode = 0
     alter @vchop[pulse] = [ 0 0 130n 1n 1n 124n 250n ]
   end
   foreach vtv 1.15 1.25 1.35
     alter vt dc = $vtv
+    * 6 us at each forced vtune; the mean of X+ - X- over the last 3 us is its error
     tran 1n 6u
     let xd = v(xp) - v(xn)
     meas tran dx avg xd from=3u to=6u
@@ -62,6 +63,7 @@ foreach mode 1 0
     let vb = 1.25 + 0.1 * w
     let gb = g2 + (g3 - g2) * w
   end
+  * balance error: how far the loop's G lands from the intended G = f_clk C_sc
   let err = (abs(gb) / $fcsc - 1) * 100
   set vb_$mode = $&vb
   set err_$mode = $&err

@@ -1,4 +1,4 @@
-model: the transistor ladder's |H| and the block parameters of the state-space model, at the master's balance
+model: ladder |H| and block parameters at the master's balance
 .include $ROOT/cells/integ1.spice
 .include $ROOT/cells/integ2.spice
 .include $ROOT/cells/integ3.spice
@@ -6,34 +6,17 @@ model: the transistor ladder's |H| and the block parameters of the state-space m
 .include $ROOT/cells/integ5.spice
 .include $ROOT/cells/ladder.spice
 .include $ROOT/cells/master.spice
-* Three circuits in one deck, each with its own bias block (they share the supply and, after the
-* master's run, the tuning line vtl):
-*  (1) the tuning master alone, its loop closed by an ideal integrator (100 uA/V into 20 pF), with ideal
-*      non-overlapping clocks: X+ and X- held together (rst) for the first 0.5 us, while the switched
-*      capacitors charge, then 13.5 us of loop from vtune = 1.3 V; vtune is read as its mean over
-*      12..14 us.  A slow tail (about 0.7 mV/us at 7 us, tt, with the bias of two strings) made the
-*      first 7 us run too short; without the start reset the X kick pulled vtune down to 0.8..1.0 V
-*      first, and 20 uA/V needed 12 us.  model/bench.py fails the run if the means over the last
-*      1 us and the 1 us two before it differ by more than 1 mV.
-*      This run costs most of the deck's time: the ladder and the blocks below are simulated with it;
-*  (2) the transistor ladder, vtune = vtl forced to that value, middle code (vtc2 = vtune,
-*      vtc0 = vtc1 = 0), the specification's source and load: |H| = |v(outp,outn)| / vid;
-*  (3) the blocks at the same vtune and code, for the model (model/hlmodel.py):
-*      - gm_pair, gm_half, gm_in with their outputs held at the node common mode: G(f) by AC, their
-*        input capacitance (gm_pair, gm_half), and i(v_id) by a DC sweep for the cubic;
-*      - integ1..5, each with its inputs held at the common mode and its output pair shorted by a 0 V
-*        source vsK (AC 1): the node admittance Y_K = -2 i(vsK) per side (output conductance, and the
-*        termination cell for nodes 1 and 5; capacitance: MIM, cmfb units, devices, wire estimate), and
-*        by .noise of 2 i(vsK) the node's short-circuit noise current (its pairs, loads and cmfb);
-*      - one MIM unit (C_unit at this corner) and a 1 kOhm resistor (4kT at this temperature).
-* Files (two columns each, wrdata) go to the run folder for model/bench.py.
+* three circuits, each with its own bias block; they share the supply and, after the master's run,
+* the tuning line vtl
 vdd vdd 0 {vdd}
 
 * ---------------------------------------------------------------- (1) tuning master, ideal loop
+* the tuning master alone, with ideal non-overlapping clocks, its loop closed by an ideal integrator
 iref1 0 ir1 10u
 xb1 vdd 0 ir1 vbn1 vbnc1 vbpc1 vcm1 vrefp vrefn vpre1 vwl1 vwh1 ibo1 ibw1 bias
 vo1 ibo1 0 0.8
 vw1 ibw1 0 0.8
+* ideal clocks
 vph1 ph1 0 pulse(0 {vdd} 6n 0.5n 0.5n 29.25n 62.5n)
 vph2 ph2 0 pulse({vdd} 0 5.5n 0.5n 0.5n 30.75n 62.5n)
 bph1b ph1b 0 v = {vdd} - v(ph1)
@@ -42,21 +25,27 @@ vc1 c1 0 pulse({vdd} 0 47n 0.5n 0.5n 124.5n 250n)
 vc2 c2 0 pulse(0 {vdd} 48n 0.5n 0.5n 123.5n 250n)
 bc1b c1b 0 v = {vdd} - v(c1)
 bc2b c2b 0 v = {vdd} - v(c2)
+* X+ and X- held together (rst) for the first 0.5 us, while the switched capacitors charge:
+* without this start reset the X kick pulled vtune down to 0.8..1.0 V first
 vrst rst 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 brstb rstb 0 v = {vdd} - v(rst)
 xm vdd 0 vrefp vrefn vcm1 xp xn vtm 0 0 vtcm vbn1 vbnc1 vbpc1 ph1 ph1b ph2 ph2b c1 c1b c2 c2b rst rstb
 + master
 evtcm vtcm 0 vtm 0 1
-* ideal integrator on the master's vtune: G too large drives X+ above X- and lowers vtune
+* ideal integrator on the master's vtune: G too large drives X+ above X- and lowers vtune;
+* 100 uA/V into 20 pF (20 uA/V needed 12 us)
 bint 0 vtm i = 100u*(v(xn)-v(xp))
 ct vtm 0 20p
+* the loop starts from vtune = 1.3 V
 rtl vtm vt0 1g
 vt0 vt0 0 1.3
 .ic v(vtm)=1.3
 
 * ---------------------------------------------------------------- (2) the transistor ladder
+* the transistor ladder with the specification's source and load: |H| = |v(outp,outn)| / vid
 * vtl: the tuning line of (2) and (3), set to the master's balance before any analysis below
 vtl vtl 0 1.25
+* middle code: vtc2 = vtune, vtc0 = vtc1 = 0
 evtc2 vtc2 0 vtl 0 1
 iref2 0 ir2 10u
 xb2 vdd 0 ir2 vbn2 vbnc2 vbpc2 vcm2 vrp2 vrn2 vpre2 vwl2 vwh2 ibo2 ibw2 bias
@@ -74,6 +63,7 @@ clp outp 0 2p
 cln outn 0 2p
 
 * ---------------------------------------------------------------- (3) blocks
+* the blocks at the same vtune and code, for the state-space model (model/hlmodel.py)
 iref3 0 ir3 10u
 xb3 vdd 0 ir3 vbn3 vbnc3 vbpc3 vcm3 vrp3 vrn3 vpre3 vwl3 vwh3 ibo3 ibw3 bias
 vo3 ibo3 0 0.8
@@ -87,6 +77,8 @@ ecp cp cmx sw 0 0.5
 ecn cn cmx sw 0 -0.5
 eip ip ci sw 0 0.5
 ein in ci sw 0 -0.5
+* gm_pair, gm_half, gm_in, outputs held at the node common mode: G(f) by AC, input capacitance
+* (gm_pair, gm_half), and i(v_id) by a DC sweep for the cubic
 * gm_pair: 0 V sources measure the input currents (ipa/ina) and the held outputs' currents (opa/ona)
 vipa cp pai 0
 vina cn pani 0
@@ -103,7 +95,9 @@ xha 0 hai hani hao haon vtl 0 0 vtc2 vbn3 vbnc3 gm_half
 vopi gio cmx 0
 voni gion cmx 0
 xgi 0 ip in gio gion vtl 0 0 vtc2 vbn3 vbnc3 gm_in
-* the five nodes, inputs at their common modes, outputs shorted differentially (CM left to the cmfb)
+* the five nodes, inputs at their common modes, outputs shorted differentially by vsK (AC 1; CM left
+* to the cmfb): node admittance Y_K = -2 i(vsK) per side (output conductance, and the termination
+* cell for nodes 1 and 5; capacitance: MIM, cmfb units, devices, wire estimate)
 xi1 vdd 0 ci ci cmx cmx o1p o1n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ1
 vs1 o1p o1n dc 0 ac 1
 xi2 vdd 0 cmx cmx cmx cmx o2p o2n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ2
@@ -114,13 +108,14 @@ xi4 vdd 0 cmx cmx cmx cmx o4p o4n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ4
 vs4 o4p o4n dc 0 ac 1
 xi5 vdd 0 cmx cmx o5p o5n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ5
 vs5 o5p o5n dc 0 ac 1
-* the nodes' differential short-circuit currents i_p - i_n = 2 i(vsK), as voltages for .noise
+* the nodes' differential short-circuit currents i_p - i_n = 2 i(vsK), as voltages for .noise: each
+* node's short-circuit noise current (its pairs, loads and cmfb)
 bn1 n1 0 v = 2 * i(vs1)
 bn2 n2 0 v = 2 * i(vs2)
 bn3 n3 0 v = 2 * i(vs3)
 bn4 n4 0 v = 2 * i(vs4)
 bn5 n5 0 v = 2 * i(vs5)
-* one MIM unit, and 4kT from a 1 kOhm resistor
+* one MIM unit (C_unit at this corner), and 4kT at this temperature from a 1 kOhm resistor
 vcu cu 0 dc 0 ac 1
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 ikt 0 kt dc 0 ac 1
@@ -133,10 +128,15 @@ set num_threads=1
 * ss_cold source stepping failed and left the pseudo-transient a start from which it failed too
 * (notes/model-op-start.md)
 optran 0 0 0 50n 20u 0
-* (1) the master's balance
+* (1) the master's balance: 0.5 us of reset, 13.5 us of loop from vtune = 1.3 V, vtune read as its
+* mean over 12..14 us.  A slow tail (about 0.7 mV/us at 7 us, tt, with the bias of two strings) made
+* a 7 us run too short; model/bench.py fails the run if the means over the last 1 us and the 1 us
+* two before it differ by more than 1 mV.  This run costs most of the deck's time: the ladder and
+* the blocks are simulated with it
 save v(vtm)
 tran 1n 14u
 meas tran vt_hold avg v(vtm) from=12u to=14u
+* files: two columns each (wrdata), in the run folder for model/bench.py
 wrdata m_vtune.dat v(vtm)
 set vth = $&vt_hold
 destroy all
@@ -155,6 +155,7 @@ save v(outp) v(outn) i(vopa) i(vona) i(vipa) i(vina) i(voha) i(vonh) i(viha) i(v
 + i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vcu) v(vtl)
 ac dec 50 10k 20meg
 wrdata m_ladder.dat mag(v(outp,outn))
+* G(f) of the three transconductors
 let gp = i(vopa) - i(vona)
 let gh = i(voha) - i(vonh)
 let gi = i(vopi) - i(voni)
@@ -164,10 +165,12 @@ wrdata m_ghalf_re.dat real(gh)
 wrdata m_ghalf_im.dat imag(gh)
 wrdata m_gin_re.dat real(gi)
 wrdata m_gin_im.dat imag(gi)
+* input capacitance
 let cinp = i(vipa) - i(vina)
 let cinh = i(viha) - i(vinh)
 wrdata m_yinpair_im.dat imag(cinp)
 wrdata m_yinhalf_im.dat imag(cinh)
+* node admittances
 let y1 = -2 * i(vs1)
 let y2 = -2 * i(vs2)
 let y3 = -2 * i(vs3)

@@ -1,6 +1,6 @@
 hound-ladder power: supply power once locked, clock running, inputs at rest
 .include $ROOT/benches/levels.inc
-* the logic, built by Verilator (make rtl): several analyses run in one ngspice run here
+* tune_ctrl by Verilator (make rtl), which restarts for each analysis (notes/cosim-restart.md)
 .model tune_ctrl_dc d_cosim simulation="$ROOT/build/tune_ctrl_vl.so" delay=0.3n
 .include $ROOT/benches/fixture.inc
 .control
@@ -8,6 +8,7 @@ set num_threads=1
 * the start's operating point by a pseudo-transient (notes/operating-point.md)
 optran 0 0 0 50n 20u 0
 save i(vdd) v(vdd)
+* locked by 23 us; mean over the last 2 us
 tran 5n 23u
 meas tran idd avg i(vdd) from=21u to=23u
 meas tran vddv find v(vdd) at=23u

@@ -1,12 +1,13 @@
-wincomp bench: trip points of hi and lo with vtune rising and falling, hysteresis, response time, supply current
-* vtune: 20 us below the window, 20 us inside, 20 us above (current in each state; response to a step that
-* ends 0.1 V past vwh), then a ramp down to vwl - 0.1 V and back up at 0.5 mV/us for the trip points
+wincomp: trip points, hysteresis, response time and supply current
+* rate: the ramp's 0.5 mV/us, in V/s
 .param vwl=1.0 vwh=1.4 rate=0.5e3
 .param tr={(vwh-vwl+0.2)/rate}
 vdd vdd 0 {vdd}
 ib vdd ib 5u
 vl vwl 0 {vwl}
 vh vwh 0 {vwh}
+* vtune: 20 us below the window, 20 us inside, 20 us above, the last step ending 0.1 V past vwh;
+* then a ramp down to vwl - 0.1 V and back up
 vt vtune 0 pwl(0 {vwl-0.1} 20u {vwl-0.1} 20.01u {(vwl+vwh)/2} 40u {(vwl+vwh)/2} 40.01u {vwh+0.1}
 + 60u {vwh+0.1} {60u+tr} {vwl-0.1} {60u+2*tr} {vwh+0.1})
 x1 vdd 0 vtune vwl vwh ib hi lo wincomp
@@ -15,10 +16,13 @@ x1 vdd 0 vtune vwl vwh ib hi lo wincomp
 .control
 set num_threads=1
 tran 0.2u $&tstop 0 1u
+* supply current in each state
 meas tran i1 avg i(vdd) from=10u to=20u
 meas tran i2 avg i(vdd) from=30u to=40u
 meas tran i3 avg i(vdd) from=50u to=60u
+* response to the step past vwh
 meas tran td when v(hi)=vh2 rise=1 from=40u
+* trip points of hi and lo on the ramp, vtune falling and rising
 meas tran thd when v(hi)=vh2 fall=1 from=60u
 meas tran tld when v(lo)=vh2 rise=1 from=60u
 meas tran tlu when v(lo)=vh2 fall=1 from=60u

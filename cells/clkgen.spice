@@ -1,23 +1,6 @@
-* clkgen: non-overlapping clock generator for the tuning loop's switched capacitors and choppers.
-* Ports: vdd vss clk chop ph1 ph1b ph2 ph2b c1 c1b c2 c2b
-*   ph1 = clk high, ph2 = clk low, non-overlapping (gap >= 0.5 ns at ff_cold with 250 fF a line);
-*   ph1b/ph2b their complements for pMOS switches, each inside its own phase's window: a line
-*   turns on only after its counterpart in the other phase (ph1 after ph2, ph1b after ph2b) has
-*   turned off, through an RC delay from that line itself; both lines of a phase turn off on the
-*   same clk edge. ph1 (the phase that ties C_sc to X) keeps the former clkgen's length, since the
-*   master's balance moves 1.7 % per ns of it; ph2 only resets C_sc and is about 3 ns shorter.
-*   c1 = chop high, c2 = chop low, non-overlapping: chop is caught by a latch open during ph1 and
-*   handed to c1/c2 by a window that opens 18 to 25 ns after clk falls (RC from vdd), so the
-*   chopper edges fall inside ph2, 0.38 to 0.62 of the way through it, >= 7.5 ns from either ph2
-*   edge at every corner, never at a ph edge.
-* Budget: 52 transistors; 51 uA at tt, 16 MHz, 250 fF on each ph and c line (the master's switch
-*   gates, about 120 fF a line today): 36 uA charges those loads, 13 uA the delay MIMs.
-* Simulation cost (it sits in every clocked whole-circuit transient): no stage with a light,
-*   fast-snapping output. clk drives only heavily loaded gates, two source followers, a
-*   resistor-limited inverter and an RC; delays are linear RC (res_high_po + MIM), not
-*   long-channel ramps. notes/clkgen-sim-cost.md has the measurements.
-* Private cells first (clkgen_*), then clkgen. 1.8 V devices, sizes on the kit's model bins.
+* clkgen: non-overlapping clocks for the tuning loop's switched capacitors and choppers
 
+* private cells (clkgen_*), 1.8 V devices, sizes on the kit's model bins
 * inverter; wn/wp/l on the kit's bins
 .subckt clkgen_inv a y vdd vss wn=0.42 wp=1 l=0.15
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -61,6 +44,13 @@ xp2 y ckb p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .ends clkgen_cinv
 
 .subckt clkgen vdd vss clk chop ph1 ph1b ph2 ph2b c1 c1b c2 c2b
+* ph1 = clk high, ph2 = clk low, non-overlapping (at least 0.5 ns aimed for, with 250 fF a line);
+* ph1b/ph2b their complements for pMOS switches
+* 52 transistors, 51 uA at tt, 16 MHz, 250 fF on each ph and c line (the master's switch gates are
+* about 120 fF a line): 36 uA charges those loads, 13 uA the delay MIMs
+* no light, fast-snapping stage (it sits in every clocked whole-circuit transient): clk drives
+* only heavily loaded gates, two source followers, a resistor-limited inverter and an RC
+* (measurements: notes/clkgen-sim-cost.md)
 * clkb, a soft inverter: W = 0.42 with 47 kOhm (l = 50) above and 19 kOhm (l = 20) below, into
 * about 10 fF of gates: edges with tau 0.2 to 0.5 ns that follow clk's ramp. A plain CMOS
 * inverter here snapped in 0.1 ns and cost 10 % of the whole-circuit run (notes/clkgen-sim-cost.md).
@@ -69,11 +59,13 @@ xcbrp cbp clkb vss sky130_fd_pr__res_high_po_0p35 l=50
 xcbn cbn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcbrn clkb cbn vss sky130_fd_pr__res_high_po_0p35 l=20
 * clkd: clk through 24 kOhm (l = 25) into one 5 x 5 um MIM (53 fF) and 8 fF of gates, tau 1.5 ns.
-* It ends ph1 about 1.2 ns after clk falls, which keeps ph1 (the phase that ties C_sc to X) as
-* long as the former clkgen's: the master's balance moves 1.7 % per ns of ph1
-* (notes/clkgen-ph1-length.md).
+* It ends ph1 about 1.2 ns after clk falls: ph1 ties C_sc to X, and the master's balance moves
+* 1.7 % per ns of ph1 (notes/clkgen-sim-cost.md).  ph2 only resets C_sc and is about 3 ns shorter.
 xdr clk clkd vss sky130_fd_pr__res_high_po_0p35 l=25
 xdc clkd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* each of ph1b/ph2b inside its own phase's window: a line turns on only after its counterpart in
+* the other phase (ph1 after ph2, ph1b after ph2b) has turned off, through an RC delay from that
+* line itself; both lines of a phase turn off on the same clk edge.
 * The four lines are each driven by one gate (no buffer chain): turn-off from clk, clkb or clkd,
 * turn-on gated by the other phase's lines delayed by 1.5 to 2 ns (below). Turn-off W = 1 (nMOS)
 * or 2 (pMOS): into 250 fF, ph2/ph2b off 1.3/1.9 ns after clk's mid-point, ph1b/ph1 4.3/4.5 ns
@@ -94,9 +86,10 @@ xf2b vdd clk ph2b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xf1 vss clkd ph1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * non-overlap delays: each line through 36 kOhm (l = 38, ph1 side) or 26 kOhm (l = 27, ph2 side)
 * into one 5 x 5 um MIM (53 fF) plus the gate it holds: tau 2.0 and 1.45 ns, which set the gaps
-* (0.67 to 1.0 ns over the corners, 250 fF loads; longer on the ph1 side because ph1 falls more
-* slowly, after clkd, and ph2's length does not matter); linear: they follow the kit's res/cap
-* corners, not the transistors'
+* (ph2 off to ph1 on 0.39 ns at ff_cold to 1.28 ns at ss_hot, ph1 off to ph2 on 0.68 to 1.53 ns,
+* 250 fF loads, CI run of 04e709c; longer on the ph1 side because ph1 falls more
+* slowly, after clkd, and ph2's length does not matter); linear RC, not long-channel ramps: they
+* follow the kit's res/cap corners, not the transistors'
 xr1 ph1 ph1d vss sky130_fd_pr__res_high_po_0p35 l=38
 xr1b ph1b ph1bd vss sky130_fd_pr__res_high_po_0p35 l=38
 xr2 ph2 ph2d vss sky130_fd_pr__res_high_po_0p35 l=27
@@ -107,20 +100,24 @@ xc2 ph2d vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xc2b ph2bd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * chop latch, open while ph1: chop changes just after clk rises, so it is caught whenever it
 * arrives in ph1 and held through ph2; static (clocked keeper). q = chop, m = not chop.
+* minimum sizes: each output drives one AOI input and one clocked inverter
 xl1 chop ph1 ph1b m vdd vss clkgen_cinv
 xl2 m q vdd vss clkgen_inv
 xl3 q ph1b ph1 m vdd vss clkgen_cinv
 * retiming window r: from clk's fall, vdd charges one MIM unit (10 x 10 um, 206 fF) through
 * 94 kOhm (l = 100): tau = 20 ns; the chopper edges follow clk's fall by 18 ns (ff_cold) to
-* 25 ns (ss), mid-ph2. clk's rise empties it (nMOS W = 1: below threshold within about 0.5 ns,
-* long before ph1 opens the latch). W = 0.42 pMOS: a switch in series with the resistor.
+* 25 ns (ss), mid-ph2: 0.38 to 0.62 of the way through it, >= 7.5 ns from either ph2 edge at
+* every corner, never at a ph edge. clk's rise empties it (nMOS W = 1: below threshold within
+* about 0.5 ns, long before ph1 opens the latch). W = 0.42 pMOS: a switch in series with the
+* resistor.
 xwp rp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwr rp r vss sky130_fd_pr__res_high_po_0p35 l=100
 xwc r vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xwn r clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* c1/c2: an AOI pair that is both the non-overlap generator and the second latch: while r is high
-* the latched chop turns the closing side off, and the other side turns on once the closing line,
-* delayed by 1.3 ns (l = 24 into 5 x 5 um), is low; while r is low the pair holds its state.
+* c1/c2 (c1 = chop high, c2 = chop low, non-overlapping): an AOI pair that is both the non-overlap
+* generator and the second latch: while r is high the latched chop turns the closing side off, and
+* the other side turns on once the closing line, delayed by 1.3 ns (l = 24 into 5 x 5 um), is low;
+* while r is low the pair holds its state.
 * Buffers 1/2.5: 250 fF in about 1 ns (the chopper switches move only every 125 ns)
 xa1 m r c2d x1 vdd vss clkgen_aoi21
 xb1b x1 c1b vdd vss clkgen_inv wn=1 wp=2.5

@@ -1,21 +1,20 @@
-* gm_in: node 1's input transconductor, G = 100 uS, driven from the mixer at 0.9 V common mode (R7).
-* Ports: vss inp inn outp outn vtune vtc0 vtc1 vtc2 vbn vbnc (as gm_pair).  Budget 60 uA per side.
-* gm_pair's cell with a wider input pair: it sets the filter's gain, not its edge, and its sources
-* sit 0.05 V lower than gm_pair's (0.9 V in against 0.95 V inside), so the pair works near weak
-* inversion to give the sinks back that headroom.  Triode, sinks and cascodes as gm_pair.
+* gm_in: node 1's input transconductor, G = 100 uS
 .subckt gm_in vss inp inn outp outn vtune vtc0 vtc1 vtc2 vbn vbnc
+* gm_pair's cell with a wider input pair: it sets the filter's gain, not its edge
 * W=60 L=0.5 lvt: weak inversion, 40 mV less Vgs than gm_pair: the sources sit 0.05 V lower
-* (0.9 V input against 0.95 V inside) and keep the sinks' headroom; G stays set by the triode
+* (0.9 V common mode from the mixer against 0.95 V inside, R7) and keep the sinks' headroom;
+* G stays set by the triode
 xm1 dn inp sp sp sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xm2 dp inn sn sn sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* cascode W=30 L=0.5 lvt, gate vbnc: output resistance x gm*ro, so the node's A0 is set by
-* its sense resistors (without it the pairs alone held A0 to 31 dB: notes/integrator-a0.md)
+* cascode as gm_pair, W=30 L=0.5 lvt, gate vbnc: output resistance x gm*ro, so the node's A0 is
+* set by its sense resistors (without it the pairs alone held A0 to 31 dB: notes/integrator-a0.md)
 xk1 outn vbnc dn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xk2 outp vbnc dp vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* W=16 L=1: 60 uA from vbn at vdsat 0.2 V, sources sit at 0.38 V: 0.14 V of swing to spare at tt
+* sinks as gm_pair, W=16 L=1: 60 uA (the budget) from vbn at vdsat 0.2 V, sources sit at 0.38 V:
+* 0.14 V of swing to spare at tt
 xs1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xs2 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* L=8: long triode, linear within 1 % of G at 0.3 V differential with Vov >= 0.35 V
+* triode as gm_pair, L=8: long, linear within 1 % of G at 0.3 V differential with Vov >= 0.35 V
 xtf sp vtune sn vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=8 ad=0.551 as=0.551 pd=4.38 ps=4.38
 * coarse fingers, 1, 2 and 4 units of 0.475 um (0.42 um is the lvt minimum width)
 xtc0 sp vtc0 sn vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=8 ad=0.138 as=0.138 pd=1.53 ps=1.53

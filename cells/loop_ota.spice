@@ -1,11 +1,8 @@
-* loop_ota: folded-cascode OTA of the tuning loop; integrates the master's error X+ - X- as a current onto vtune
-* (no feedback capacitor: a gm-C integrator on the 20 pF tuning line). out rises when v(inp) > v(inn).
-* Ports: vdd vss inp inn out ib rst vpreset. ib: 5 uA sourced in by the bias block. rst (vdd = 1): out tied
-* to vpreset through a transmission gate (1.4..6 kOhm) and the tail steered off the pair, so nothing winds up (R8).
-* Budget: <= 30 uA with ib (uses 9.5), offset <= 1 mV systematic, Gm 10-30 uS (14..17), out 0.6 V .. VDD-0.2 V (R1).
+* loop_ota: folded-cascode OTA, the tuning loop's integrator
 .subckt loop_ota vdd vss inp inn out ib rst vpreset
 
 * --- bias from ib: nfet_01v8 2/4 units; ratios are whole units (m= is fine off the signal path)
+* ib: 5 uA sourced in by the bias block; budget <= 30 uA with ib, 9.5 used (R1)
 xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4 units: the 5 uA diode, Vgs 0.69 V
 xmt t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,6 +21,9 @@ xmnb vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.15 as=0.15 pd=1.
 * W/L=1/38: vbnc 0.88 V, 0.26 V across the mirror devices (vdsat 0.14)
 
 * --- input pair: nfet_01v8_lvt in weak inversion; Gm = gm of one device
+* no feedback capacitor: a gm-C integrator of the master's error X+ - X- on the tuning line's hold
+* capacitor (8.2 pF in hound_ladder; the loop_ota bench loads it with 20 pF);
+* out rises when v(inp) > v(inn); Gm 10-30 uS (14..17), systematic offset <= 1 mV (R1)
 xm1 f1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm2 f2 inn t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * W=40 L=4: gm/Id 26 at 0.62 uA, Gm 15 uS; 160 um2 each: 0.6 mV of the 0.7 mV random offset (1 sigma)
@@ -36,7 +36,7 @@ xmpc1 a vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 xmpc2 out vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * W=8 L=1: 0.55 uA in weak inversion (gm 9.6 uS, 25 x the fold's gds); saturated near 0.1 V
 
-* --- wide-swing nMOS cascode mirror, diode side at a
+* --- wide-swing nMOS cascode mirror, diode side at a; out range 0.6 V .. VDD-0.2 V (R1)
 xmnc1 a vbnc n1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnc2 out vbnc n2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W=4 L=1: low vdsat; out keeps its gain down to about 0.4 V
@@ -44,7 +44,8 @@ xmn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmn2 n2 a vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W=4 L=20: gm/Id 12, so their mismatch enters at 0.4 x; 80 um2 each
 
-* --- reset (R8)
+* --- reset (R8): rst at vdd ties out to vpreset through a transmission gate (1.4..6 kOhm) and steers
+* the tail off the pair, so nothing winds up
 xmib rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmip rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum inverter for rstb; no static current

@@ -1,9 +1,8 @@
-// tune_ctrl_vl: tune_ctrl with one input vector and one output vector, for ngspice d_cosim with
-// a library built by vlnggen (which orders ports by name; vectors keep the order fixed).
-// din = {clk, en, hi, lo}; dout = {rst, chop, vtc[2], vtc[1], vtc[0]}: the same order as the Icarus
-// build's ports, so cells/tune_ctrl_cosim.spice serves both.
+// tune_ctrl_vl: tune_ctrl with vector ports, for ngspice's vlnggen (which orders ports by name).
 `timescale 1ns / 1ps
 
+// din = {clk, en, hi, lo}, dout = {rst, chop, vtc}: the Icarus build's port order, so
+// cells/tune_ctrl_cosim.spice serves both
 module tune_ctrl_vl (
     input  logic [3:0] din,
     output logic [4:0] dout

@@ -30,7 +30,8 @@ start steps, the model bench's master pinned at its balance, and im3 and dr on o
 period after the 10 us settle (15 us): the second period moved the figures by 0.04 to 0.09 dB at
 tt.  One bench at tt, 8 at once: ac 344 s, im3 539 s (20 us), dr 639 s (20 us), lock 668 s,
 power 325 s, model 503 s, master 115 s.  Tried, no gain: abstol, vntol, chgtol, itl4; KLU far
-slower.
+slower; a 20 ns maximum step in the held transient (tran 5n 23u 0 20n: 93.2 s against 93.4 s for
+the ac bench at tt, two runs at once, and its held vtune 3.5 mV off).
 Run: `signoff sim` at tt, --samples 0, on 5e25272 and on this change (the 15 us transients
 after it); the clean-clone CI of this change gives the whole time.
 The clean-clone .ci/run of 774391e (this change and the two after it) took 19.4 minutes here
