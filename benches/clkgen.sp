@@ -2,9 +2,9 @@ clkgen: non-overlap gaps, and where the chopper edges fall inside ph2
 vdd vdd 0 {vdd}
 * clk 16 MHz, 1 ns edges
 vclk clk 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
-* chop = clk/4, changing 0.6 ns after a clk rising edge, as tune_ctrl gives it
-vchop chop 0 pulse(0 {vdd} 198.6n 0.2n 0.2n 124.8n 250n)
-xg vdd 0 clk chop ph1 ph1b ph2 ph2b c1 c1b c2 c2b clkgen
+* chop rises and falls once, each 0.6 ns after a clk rising edge, as tune_ctrl changes it
+vchop chop 0 pulse(0 {vdd} 948.6n 0.2n 0.2n 124.8n 2u)
+xg vdd 0 clk chop ph1 ph1b ph2 ph2b c1 c1b c2 c2b phs phsb fd fdb clkgen
 * 250 fF on every output: the master's switch gates
 cl1 ph1 0 250f
 cl2 ph1b 0 250f
@@ -14,9 +14,14 @@ cl5 c1 0 250f
 cl6 c1b 0 250f
 cl7 c2 0 250f
 cl8 c2b 0 250f
+* 20 fF on the master's sample-and-hold and reservoir lines (two small switches each)
+cl9 phs 0 20f
+cl10 phsb 0 20f
+cl11 fd 0 20f
+cl12 fdb 0 20f
 .control
 set num_threads=1
-save vdd ph1 ph1b ph2 ph2b c1 c1b c2 c2b
+save vdd ph1 ph1b ph2 ph2b c1 c1b c2 c2b phs phsb fd fdb
 * step 25 ps: a 20 ps step stalls ngspice at a pulse corner
 tran 25p 1.2u
 * mx, mn: larger and smaller of two; up(x, t0): first time after t0 at which x crosses zero
@@ -64,6 +69,19 @@ let chop_pos_rise = (er-r2r)/(r2f-r2r)
 let chop_pos_fall = (ef-f2r)/(f2f-f2r)
 * chop_margin_ns: the edges' least distance to either ph2 edge
 let chop_margin_ns = mn(mn(er-r2r, r2f-er), mn(ef-f2r, f2f-ef))*1e9
-print gap_ph21_ns gap_ph12_ns gap_c21_ns gap_c12_ns chop_pos_rise chop_pos_fall chop_margin_ns
+* the sample-and-hold window phs inside ph2 (near 760 ns): its length; phs_lead_ns, from phs's
+* switches off to ph2's (ph2 below 10 % and ph2b above 90 %), at least 0 so the held references
+* are taken before the plates leave them; fd_gap_ns, from phs off to fd's first switch on
+let ps_on = up(v(phs)-mid, ta-30n)
+let ps_off = mx(up(lo-v(phs), ps_on), up(v(phsb)-hi, ps_on))
+let phs_ns = (up(mid-v(phs), ps_on) - ps_on)*1e9
+let phs_lead_ns = (off2-ps_off)*1e9
+let fd_on = mn(up(v(fd)-lo, ps_off), up(hi-v(fdb), ps_off))
+let fd_gap_ns = (fd_on-ps_off)*1e9
+* phs_to_chop_ns: from phs's rise to the chopper's rising edge in the same ph2 (positive: the edge
+* falls inside phs, where the master's sample-and-hold restores the replica's gates)
+let ps2 = up(v(phs)-mid, er-30n)
+let phs_to_chop_ns = (er - ps2)*1e9
+print gap_ph21_ns gap_ph12_ns gap_c21_ns gap_c12_ns chop_pos_rise chop_pos_fall chop_margin_ns phs_ns phs_lead_ns fd_gap_ns phs_to_chop_ns
 .endc
 .end

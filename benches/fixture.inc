@@ -11,7 +11,7 @@ ep sp cmi vx 0 0.5
 en sn cmi vx 0 -0.5
 rsp sp inp 1k
 rsn sn inn 1k
-xdut vdd 0 inp inn outp outn clk en iref vtune tc0 tc1 tc2 hound_ladder
+xdut vdd 0 inp inn outp outn clk en iref vtune tc0 tc1 tc2 tc3 hound_ladder
 * load: 10 kOhm differential, 2 pF a side
 rl outp outn 10k
 clp outp 0 2p
@@ -23,10 +23,11 @@ bclk clk 0 v = {vdd}*v(clkr)*v(clkon)
 * en rises at 1 us
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 iref 0 iref 10u
-* coarse-code test force
+* coarse-code test force, as the logic sends the code (top bit inverted)
 vtc0 tc0 0 0
 vtc1 tc1 0 0
 vtc2 tc2 0 0
+vtc3 tc3 0 0
 * hold switch: 1 Ohm (the specification allows 10) from vtune to vhold, closed by vholdon = 1
 vholdon holdon 0 0
 vhold vh 0 0

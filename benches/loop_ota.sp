@@ -8,26 +8,27 @@ ib2 vdd ib2 5u
 ib3 vdd ib3 5u
 vcm cm 0 {vcm}
 vpre vp 0 {vpre}
-vrst0 rst0 0 0
+* x1, x2 integrate: ion = irel = 1
+von on 0 {vdd}
 * x1: open output; its DC point is set through a 1e9 s lowpass so out = vset while AC sees the open loop
 rlp out1 lp 1e9
 clp lp 0 1
 ef inp0 cm vol='vset-v(lp)'
 vac inp inp0 dc 0 ac 1
 vn inn cm 0
-x1 vdd1 0 inp inn out1 ib1 rst0 vp loop_ota
+x1 vdd1 0 inp inn out1 ib1 on on vp loop_ota
 * x2: same inputs, out held at vset by a source: Gm = i / vin
-x2 vdd 0 inp inn out2 ib2 rst0 vp loop_ota
+x2 vdd 0 inp inn out2 ib2 on on vp loop_ota
 vo2 out2 0 {vset}
 * x3 into 20 pF (the tuning line): reset under +0.3 V error, +0.3 V for 40 us, -0.3 V for 40 us,
 * reset at zero error, release
-* large-signal: differential error vd (V), reset rst (0..vdd)
+* large-signal: differential error vd (V); reset r3 = 1 sets ion = irel = 0
 vd vd 0 pwl(0 0.3 45u 0.3 45.01u -0.3 85u -0.3 85.01u 0)
 vr r3 0 pwl(0 1 5u 1 5.01u 0 85u 0 85.01u 1 90u 1 90.01u 0)
-erst rst3 0 vol='v(r3)*{vdd}'
+erun run3 0 vol='(1-v(r3))*{vdd}'
 ep3 inp3 cm vol='0.5*v(vd)'
 en3 inn3 cm vol='-0.5*v(vd)'
-x3 vdd 0 inp3 inn3 out3 ib3 rst3 vp loop_ota
+x3 vdd 0 inp3 inn3 out3 ib3 run3 run3 vp loop_ota
 cl out3 0 20p
 .csparam vddc={vdd}
 .csparam vprec={vpre}

@@ -11,30 +11,31 @@ model: ladder |H| and block parameters at the master's balance
 vdd vdd 0 {vdd}
 
 * ---------------------------------------------------------------- (1) tuning master, ideal loop
-* the tuning master alone, with ideal non-overlapping clocks, its loop closed by an ideal integrator
+* the tuning master alone, its phases from clkgen on an ideal clock, its loop closed by an ideal
+* integrator
 iref1 0 ir1 10u
-xb1 vdd 0 ir1 vbn1 vbnc1 vbpc1 vcm1 vrefp vrefn vpre1 vwl1 vwh1 ibo1 ibw1 bias
+xb1 vdd 0 ir1 vbn1 vbnc1 vbpc1 vcm1 vpre1 vprl1 vwl1 vwh1 ibo1 ibw1 bias
 vo1 ibo1 0 0.8
 vw1 ibw1 0 0.8
-* ideal clocks
-vph1 ph1 0 pulse(0 {vdd} 6n 0.5n 0.5n 29.25n 62.5n)
-vph2 ph2 0 pulse({vdd} 0 5.5n 0.5n 0.5n 30.75n 62.5n)
-bph1b ph1b 0 v = {vdd} - v(ph1)
-bph2b ph2b 0 v = {vdd} - v(ph2)
-vc1 c1 0 pulse({vdd} 0 47n 0.5n 0.5n 124.5n 250n)
-vc2 c2 0 pulse(0 {vdd} 48n 0.5n 0.5n 123.5n 250n)
-bc1b c1b 0 v = {vdd} - v(c1)
-bc2b c2b 0 v = {vdd} - v(c2)
-* X+ and X- held together (rst) for the first 0.5 us, while the switched capacitors charge:
+* ideal 16 MHz clk, and chop at clk/16, changing 0.6 ns after a clk rising edge as tune_ctrl gives
+* it (clkgen moves its edges into ph2)
+vclk clk 0 pulse(0 {vdd} 5n 1n 1n 30.25n 62.5n)
+vchop chop 0 pulse(0 {vdd} 505.6n 0.2n 0.2n 499.8n 1u)
+xcg vdd 0 clk chop ph1 ph1b ph2 ph2b c1 c1b c2 c2b phs phsb fd fdb clkgen
+* X+ and X- held together (run = 0) for the first 0.5 us, while the switched capacitors charge:
 * without this start reset the X kick pulled vtune down to 0.8..1.0 V first
-vrst rst 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-brstb rstb 0 v = {vdd} - v(rst)
-xm vdd 0 vrefp vrefn vcm1 xp xn vtm 0 0 vtcm vbn1 vbnc1 vbpc1 ph1 ph1b ph2 ph2b c1 c1b c2 c2b rst rstb
-+ master
+vrun run 0 pwl(0 0 0.5u 0 0.501u {vdd})
+brunb runb 0 v = {vdd} - v(run)
+* middle code 8: the top finger line at vtune, the others at 0
+xm vdd 0 vcm1 sp sn vtm 0 0 0 vtcm vbn1 vbnc1 vbpc1 ph1 ph1b ph2 ph2b phs phsb fd fdb
++ c1 c1b c2 c2b run runb master
 evtcm vtcm 0 vtm 0 1
-* ideal integrator on the master's vtune: G too large drives X+ above X- and lowers vtune;
+* the plate samples' load: the loop amplifier's input gates (about 1.4 pF each)
+csp sp 0 1.4p
+csn sn 0 1.4p
+* ideal integrator on the master's vtune: G too large drives sp above sn and lowers vtune;
 * 100 uA/V into 20 pF (20 uA/V needed 12 us)
-bint 0 vtm i = 100u*(v(xn)-v(xp))
+bint 0 vtm i = 100u*(v(sn)-v(sp))
 ct vtm 0 20p
 * the loop starts from vtune = 1.3 V
 rtl vtm vt0 1g
@@ -45,10 +46,10 @@ vt0 vt0 0 1.3
 * the transistor ladder with the specification's source and load: |H| = |v(outp,outn)| / vid
 * vtl: the tuning line of (2) and (3), set to the master's balance before any analysis below
 vtl vtl 0 1.25
-* middle code: vtc2 = vtune, vtc0 = vtc1 = 0
-evtc2 vtc2 0 vtl 0 1
+* middle code 8: vtc3 = vtune, vtc0 = vtc1 = vtc2 = 0
+evtc3 vtc3 0 vtl 0 1
 iref2 0 ir2 10u
-xb2 vdd 0 ir2 vbn2 vbnc2 vbpc2 vcm2 vrp2 vrn2 vpre2 vwl2 vwh2 ibo2 ibw2 bias
+xb2 vdd 0 ir2 vbn2 vbnc2 vbpc2 vcm2 vpre2 vprl2 vwl2 vwh2 ibo2 ibw2 bias
 vo2 ibo2 0 0.8
 vw2 ibw2 0 0.8
 vid vx 0 dc 0 ac 1
@@ -57,7 +58,7 @@ ep sp cmi vx 0 0.5
 en sn cmi vx 0 -0.5
 rsp sp inp 1k
 rsn sn inn 1k
-xl vdd 0 inp inn outp outn vtl 0 0 vtc2 vbn2 vbnc2 vbpc2 vcm2 ladder
+xl vdd 0 inp inn outp outn vtl 0 0 0 vtc3 vbn2 vbnc2 vbpc2 vcm2 ladder
 rl outp outn 10k
 clp outp 0 2p
 cln outn 0 2p
@@ -65,7 +66,7 @@ cln outn 0 2p
 * ---------------------------------------------------------------- (3) blocks
 * the blocks at the same vtune and code, for the state-space model (model/hlmodel.py)
 iref3 0 ir3 10u
-xb3 vdd 0 ir3 vbn3 vbnc3 vbpc3 vcm3 vrp3 vrn3 vpre3 vwl3 vwh3 ibo3 ibw3 bias
+xb3 vdd 0 ir3 vbn3 vbnc3 vbpc3 vcm3 vpre3 vprl3 vwl3 vwh3 ibo3 ibw3 bias
 vo3 ibo3 0 0.8
 vw3 ibw3 0 0.8
 * cmx: an ideal copy of vcm, the common mode of every ladder node (cmfb target)
@@ -84,29 +85,29 @@ vipa cp pai 0
 vina cn pani 0
 vopa pao cmx 0
 vona paon cmx 0
-xpa 0 pai pani pao paon vtl 0 0 vtc2 vbn3 vbnc3 gm_pair
+xpa 0 pai pani pao paon vtl 0 0 0 vtc3 vbn3 vbnc3 gm_pair
 * gm_half
 viha cp hai 0
 vinh cn hani 0
 voha hao cmx 0
 vonh haon cmx 0
-xha 0 hai hani hao haon vtl 0 0 vtc2 vbn3 vbnc3 gm_half
+xha 0 hai hani hao haon vtl 0 0 0 vtc3 vbn3 vbnc3 gm_half
 * gm_in, inputs at the mixer's 0.9 V
 vopi gio cmx 0
 voni gion cmx 0
-xgi 0 ip in gio gion vtl 0 0 vtc2 vbn3 vbnc3 gm_in
+xgi 0 ip in gio gion vtl 0 0 0 vtc3 vbn3 vbnc3 gm_in
 * the five nodes, inputs at their common modes, outputs shorted differentially by vsK (AC 1; CM left
 * to the cmfb): node admittance Y_K = -2 i(vsK) per side (output conductance, and the termination
 * cell for nodes 1 and 5; capacitance: MIM, cmfb units, devices, wire estimate)
-xi1 vdd 0 ci ci cmx cmx o1p o1n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ1
+xi1 vdd 0 ci ci cmx cmx o1p o1n vtl 0 0 0 vtc3 vbn3 vbnc3 vbpc3 vcm3 integ1
 vs1 o1p o1n dc 0 ac 1
-xi2 vdd 0 cmx cmx cmx cmx o2p o2n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ2
+xi2 vdd 0 cmx cmx cmx cmx o2p o2n vtl 0 0 0 vtc3 vbn3 vbnc3 vbpc3 vcm3 integ2
 vs2 o2p o2n dc 0 ac 1
-xi3 vdd 0 cmx cmx cmx cmx o3p o3n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ3
+xi3 vdd 0 cmx cmx cmx cmx o3p o3n vtl 0 0 0 vtc3 vbn3 vbnc3 vbpc3 vcm3 integ3
 vs3 o3p o3n dc 0 ac 1
-xi4 vdd 0 cmx cmx cmx cmx o4p o4n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ4
+xi4 vdd 0 cmx cmx cmx cmx o4p o4n vtl 0 0 0 vtc3 vbn3 vbnc3 vbpc3 vcm3 integ4
 vs4 o4p o4n dc 0 ac 1
-xi5 vdd 0 cmx cmx o5p o5n vtl 0 0 vtc2 vbn3 vbnc3 vbpc3 vcm3 integ5
+xi5 vdd 0 cmx cmx o5p o5n vtl 0 0 0 vtc3 vbn3 vbnc3 vbpc3 vcm3 integ5
 vs5 o5p o5n dc 0 ac 1
 * the nodes' differential short-circuit currents i_p - i_n = 2 i(vsK), as voltages for .noise: each
 * node's short-circuit noise current (its pairs, loads and cmfb)

@@ -5,8 +5,12 @@ hound-ladder power: supply power once locked, clock running, inputs at rest
 .include $ROOT/benches/fixture.inc
 .control
 set num_threads=1
-* the start's operating point by a pseudo-transient (notes/operating-point.md)
-optran 0 0 0 50n 20u 0
+* the start's operating point by a pseudo-transient (notes/operating-point.md); the logic's inputs
+* end it away from their thresholds (vti reset under vpreset: notes/top-op-event-alternation.md)
+* every device evaluated at every step, the operating point too: with bypass, gmin stepping
+* ended at points with vbn at 10 mV (notes/top-op-event-alternation.md)
+option bypass=0
+optran 0 1 1 50n 20u 0
 save i(vdd) v(vdd)
 * locked by 23 us; mean over the last 2 us
 tran 5n 23u

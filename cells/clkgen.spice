@@ -43,14 +43,13 @@ xp1 p a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xp2 y ckb p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends clkgen_cinv
 
-.subckt clkgen vdd vss clk chop ph1 ph1b ph2 ph2b c1 c1b c2 c2b
+.subckt clkgen vdd vss clk chop ph1 ph1b ph2 ph2b c1 c1b c2 c2b phs phsb fd fdb
 * ph1 = clk high, ph2 = clk low, non-overlapping (at least 0.5 ns aimed for, with 250 fF a line);
 * ph1b/ph2b their complements for pMOS switches
-* 52 transistors, 51 uA at tt, 16 MHz, 250 fF on each ph and c line (the master's switch gates are
-* about 120 fF a line): 36 uA charges those loads, 13 uA the delay MIMs
-* no light, fast-snapping stage (it sits in every clocked whole-circuit transient): clk drives
-* only heavily loaded gates, two source followers, a resistor-limited inverter and an RC
-* (measurements: notes/clkgen-sim-cost.md)
+* 74 transistors; 250 fF on each ph and c line (the master's switch gates are about 120 fF a line)
+* few light, fast-snapping stages (it sits in every clocked whole-circuit transient): clk drives
+* heavily loaded gates, two source followers, a resistor-limited inverter, an RC ramp and the
+* two minimum NORs of phs and fd at the end (measurements: notes/clkgen-sim-cost.md)
 * clkb, a soft inverter: W = 0.42 with 47 kOhm (l = 50) above and 19 kOhm (l = 20) below, into
 * about 10 fF of gates: edges with tau 0.2 to 0.5 ns that follow clk's ramp. A plain CMOS
 * inverter here snapped in 0.1 ns and cost 10 % of the whole-circuit run (notes/clkgen-sim-cost.md).
@@ -84,16 +83,16 @@ xg2b clkb ph1bd ph2b vdd vss clkgen_nand2 wpa=2 wpb=2 wn=0.7
 * turn-off devices
 xf2b vdd clk ph2b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xf1 vss clkd ph1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* non-overlap delays: each line through 36 kOhm (l = 38, ph1 side) or 26 kOhm (l = 27, ph2 side)
-* into one 5 x 5 um MIM (53 fF) plus the gate it holds: tau 2.0 and 1.45 ns, which set the gaps
-* (ph2 off to ph1 on 0.39 ns at ff_cold to 1.28 ns at ss_hot, ph1 off to ph2 on 0.68 to 1.53 ns,
-* 250 fF loads, CI run of 04e709c; longer on the ph1 side because ph1 falls more
-* slowly, after clkd, and ph2's length does not matter); linear RC, not long-channel ramps: they
-* follow the kit's res/cap corners, not the transistors'
+* non-overlap delays: each line through 36 kOhm (l = 38, ph1 side) or 35 kOhm (l = 36, ph2 side)
+* into one 5 x 5 um MIM (53 fF) plus the gate it holds: tau 2.0 and 1.9 ns, which set the gaps
+* (ph2 off to ph1 on 0.68 ns at ff_cold to 1.88 ns at ss_hot, ph1 off to ph2 on 0.68 to 1.52 ns,
+* 250 fF loads, clkgen bench, dev runs; l = 27 on the ph2 side left 0.39 ns at ff_cold, where
+* res and cap are both low); linear RC, not long-channel ramps: they follow the kit's res/cap
+* corners, not the transistors'
 xr1 ph1 ph1d vss sky130_fd_pr__res_high_po_0p35 l=38
 xr1b ph1b ph1bd vss sky130_fd_pr__res_high_po_0p35 l=38
-xr2 ph2 ph2d vss sky130_fd_pr__res_high_po_0p35 l=27
-xr2b ph2b ph2bd vss sky130_fd_pr__res_high_po_0p35 l=27
+xr2 ph2 ph2d vss sky130_fd_pr__res_high_po_0p35 l=36
+xr2b ph2b ph2bd vss sky130_fd_pr__res_high_po_0p35 l=36
 xc1 ph1d vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xc1b ph1bd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xc2 ph2d vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -105,28 +104,50 @@ xl1 chop ph1 ph1b m vdd vss clkgen_cinv
 xl2 m q vdd vss clkgen_inv
 xl3 q ph1b ph1 m vdd vss clkgen_cinv
 * retiming window r: from clk's fall, vdd charges one MIM unit (10 x 10 um, 206 fF) through
-* 94 kOhm (l = 100): tau = 20 ns; the chopper edges follow clk's fall by 18 ns (ff_cold) to
-* 25 ns (ss), mid-ph2: 0.38 to 0.62 of the way through it, >= 7.5 ns from either ph2 edge at
-* every corner, never at a ph edge. clk's rise empties it (nMOS W = 1: below threshold within
-* about 0.5 ns, long before ph1 opens the latch). W = 0.42 pMOS: a switch in series with the
-* resistor.
+* 101 kOhm (l = 100): tau = 20 ns; clk's rise empties it (nMOS W = 1: below threshold within about
+* 0.5 ns, long before ph1 opens the latch). W = 0.42 pMOS: a switch in series with the resistor.
+* The chopper's AOIs and phs (below) both start at r's crossing of about an nMOS threshold, taken
+* by one skewed inverter (rb, rbb): the chopper's edges follow phs's start by the AOIs' and
+* buffers' delay, inside phs, so the master's sample-and-hold restores the replica's gates at once
+* (a chopper edge 6 ns before phs moved the master's balance 1.2 % between chopping on and off at
+* tt, against 0.4 % inside it; on r itself the AOIs tripped 10 ns after phs at ss, 2 ns before
+* ph2's end)
 xwp rp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwr rp r vss sky130_fd_pr__res_high_po_0p35 l=100
 xwc r vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xwn r clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * c1/c2 (c1 = chop high, c2 = chop low, non-overlapping): an AOI pair that is both the non-overlap
-* generator and the second latch: while r is high the latched chop turns the closing side off, and
-* the other side turns on once the closing line, delayed by 1.3 ns (l = 24 into 5 x 5 um), is low;
-* while r is low the pair holds its state.
+* generator and the second latch: while rbb is high the latched chop turns the closing side off,
+* and the other side turns on once the closing line, delayed by 1.3 ns (l = 24 into 5 x 5 um), is
+* low; while rbb is low the pair holds its state.
 * Buffers 1/2.5: 250 fF in about 1 ns (the chopper switches move only every 125 ns)
-xa1 m r c2d x1 vdd vss clkgen_aoi21
+xa1 m rbb c2d x1 vdd vss clkgen_aoi21
 xb1b x1 c1b vdd vss clkgen_inv wn=1 wp=2.5
 xb1 c1b c1 vdd vss clkgen_inv wn=1 wp=2.5
-xa2 q r c1d x2 vdd vss clkgen_aoi21
+xa2 q rbb c1d x2 vdd vss clkgen_aoi21
 xb2b x2 c2b vdd vss clkgen_inv wn=1 wp=2.5
 xb2 c2b c2 vdd vss clkgen_inv wn=1 wp=2.5
 xrc1 c1 c1d vss sky130_fd_pr__res_high_po_0p35 l=24
 xrc2 c2 c2d vss sky130_fd_pr__res_high_po_0p35 l=24
 xcc1 c1d vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcc2 c2d vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* phs: the end of ph2 only, from r's crossing to clk's rise: the window in which the master's input
+* sample-and-hold follows its flying capacitor's plates. The switched capacitors kick the
+* references at ph2's start; a sample that followed them through all of ph2 fed the replica a
+* reference difference 10 % below the one the capacitors keep (notes/master-reference-dip.md).
+* phs = not(clk + rb): it ends on clk's rise through one gate, as ph2 does. rb = not r from an
+* inverter skewed to trip near an nMOS threshold (nMOS W = 2 against pMOS 0.42), as the AOIs do.
+* Minimum gates otherwise: they drive two small switches (about 10 fF a line)
+xsr r rb vdd vss clkgen_inv wn=2 wp=0.42
+xsn clk rb phs vdd vss clkgen_nor2 wna=0.42 wnb=0.42 wp=0.84
+xsi phs phsb vdd vss clkgen_inv
+* fd = ph1 + (ph2 before r's crossing): the master's reference reservoir is fed then, and let go for
+* phs. It comes back on with ph1, after the non-overlap gap: fed from clk's rise, as phs ends,
+* the reservoir's switch met the sample-and-hold's and the sample took 7 mV of the bias block's
+* references (notes/master-reference-dip.md). rbb = not rb: the same crossing as phs's; it also
+* drives the chopper's AOIs
+xsr2 rb rbb vdd vss clkgen_inv
+xfy clk rbb fy vdd vss clkgen_nor2 wna=0.42 wnb=0.42 wp=0.84
+xfn ph1 fy fdb vdd vss clkgen_nor2 wna=0.42 wnb=0.42 wp=0.84
+xfi fdb fd vdd vss clkgen_inv
 .ends clkgen

@@ -1,5 +1,5 @@
 * gm_half: half cell of gm_pair, G = 50 uS
-.subckt gm_half vss inp inn outp outn vtune vtc0 vtc1 vtc2 vbn vbnc
+.subckt gm_half vss inp inn outp outn vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc
 * widths halved: same current per unit of G (30 uA per side)
 * W=15 L=0.5 lvt: half of gm_pair's pair, same current density
 xm1 dn inp sp sp sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -11,10 +11,17 @@ xk2 outp vbnc dp vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=3
 * W=8 L=1: 30 uA from vbn (the bias block's reference unit)
 xs1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs2 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* L=16: half the conductance of gm_pair's L=8 triode at the same widths (0.475 um is near the
-* lvt minimum, so the widths stay and the length doubles: W/L ratio 1/2)
-xtf sp vtune sn vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=16 ad=0.551 as=0.551 pd=4.38 ps=4.38
-xtc0 sp vtc0 sn vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=16 ad=0.138 as=0.138 pd=1.53 ps=1.53
-xtc1 sp vtc1 sn vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=16 ad=0.276 as=0.276 pd=2.48 ps=2.48
-xtc2 sp vtc2 sn vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=16 ad=0.551 as=0.551 pd=4.38 ps=4.38
+* half the conductance of gm_pair's triode: the same widths at twice its length, L=22.2, drawn as
+* two devices of L=11.1 in series (the kit's lvt model ends at L=20.2); 0.42 um is the lvt
+* minimum width, so the widths stay and the length doubles
+xtfa sp vtune tf vss sky130_fd_pr__nfet_01v8_lvt w=1.785 l=11.1 ad=0.518 as=0.518 pd=4.15 ps=4.15
+xtfb tf vtune sn vss sky130_fd_pr__nfet_01v8_lvt w=1.785 l=11.1 ad=0.518 as=0.518 pd=4.15 ps=4.15
+xtc0a sp vtc0 t0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=11.1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtc0b t0 vtc0 sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=11.1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtc1a sp vtc1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=11.1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtc1b t1 vtc1 sn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=11.1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtc2a sp vtc2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=11.1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xtc2b t2 vtc2 sn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=11.1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xtc3a sp vtc3 t3 vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=11.1 ad=0.974 as=0.974 pd=7.30 ps=7.30
+xtc3b t3 vtc3 sn vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=11.1 ad=0.974 as=0.974 pd=7.30 ps=7.30
 .ends gm_half

@@ -1,5 +1,5 @@
 * gm_pair: unit transconductor of the ladder, G = 100 uS (half circuit: i_side = G * v_id / 2)
-.subckt gm_pair vss inp inn outp outn vtune vtc0 vtc1 vtc2 vbn vbnc n=1
+.subckt gm_pair vss inp inn outp outn vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc n=1
 * n: cells in parallel with the same inputs and outputs, as one instance (every device m = mult = n;
 * notes/sim-unit-multiplicity.md)
 * W=30 L=0.5 lvt: gm 1.3 mS at 60 uA, 2/gm = 1.5 kOhm << 18 kOhm of triode: G set by the triode;
@@ -17,13 +17,17 @@ xk2 outp vbnc dp vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 m={n} mult={n} ad=8.
 xs1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m={n} mult={n} ad=4.64 as=4.64 pd=32.58 ps=32.58
 xs2 sn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 m={n} mult={n} ad=4.64 as=4.64 pd=32.58 ps=32.58
 * split-source degeneration: the triodes between sp and sn (fine gate vtune, coarse gates
-* vtc[2:0] at vtune or vss) carry only signal current, so the sinks need no DC drop across them
-* L=8: long triode, linear within 1 % of G at 0.3 V differential with Vov >= 0.35 V
-xtf sp vtune sn vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=8 m={n} mult={n} ad=0.551 as=0.551 pd=4.38 ps=4.38
-* coarse fingers, 1, 2 and 4 units of 0.475 um (0.42 um is the lvt minimum width) beside the fine
-* device's 4: the middle code (vtc2 on) gives W/L = 3.8/8, G = 100 uS at vtune = 1.3 V (Vov 0.41 V)
-* at tt (gm_pair bench, tt)
-xtc0 sp vtc0 sn vss sky130_fd_pr__nfet_01v8_lvt w=0.475 l=8 m={n} mult={n} ad=0.138 as=0.138 pd=1.53 ps=1.53
-xtc1 sp vtc1 sn vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=8 m={n} mult={n} ad=0.276 as=0.276 pd=2.48 ps=2.48
-xtc2 sp vtc2 sn vss sky130_fd_pr__nfet_01v8_lvt w=1.9 l=8 m={n} mult={n} ad=0.551 as=0.551 pd=4.38 ps=4.38
+* vtc[3:0] at vtune or vss) carry only signal current, so the sinks need no DC drop across them
+* L=11.1: the middle code's W/L (5.145/11.1) gives G = f_clk C_sc = 98.9 uS at vtune = 1.3 V at
+* tt; long triode, linear within 1 % of G at 0.3 V differential with Vov >= 0.35 V
+* W=1.785 (4.25 units): code 0 -> 1 is the largest step, 1.19 at ff_cold (<= 1.2: the fine
+* line's 1.25 : 1 overlaps it); a smaller fine device widens the codes' range but not enough to
+* reach ss_hot (notes/gm_pair-four-fingers.md)
+xtf sp vtune sn vss sky130_fd_pr__nfet_01v8_lvt w=1.785 l=11.1 m={n} mult={n} ad=0.518 as=0.518 pd=4.15 ps=4.15
+* coarse fingers, binary 1, 2, 4 and 8 units of W=0.42 (the lvt minimum width: least gate area
+* for the middle code's W/L); middle code 8 (vtc3 on alone)
+xtc0 sp vtc0 sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=11.1 m={n} mult={n} ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtc1 sp vtc1 sn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=11.1 m={n} mult={n} ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtc2 sp vtc2 sn vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=11.1 m={n} mult={n} ad=0.487 as=0.487 pd=3.94 ps=3.94
+xtc3 sp vtc3 sn vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=11.1 m={n} mult={n} ad=0.974 as=0.974 pd=7.30 ps=7.30
 .ends gm_pair

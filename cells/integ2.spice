@@ -1,11 +1,11 @@
 * integ2: ladder node 2 (L2 of the prototype: X2 = I2 R)
-.subckt integ2 vdd vss ap an bp bn op on vtune vtc0 vtc1 vtc2 vbn vbnc vbpc vcm
+.subckt integ2 vdd vss ap an bp bn op on vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc vbpc vcm
 * C dX2/dt = (G/2) V1 - (G/2) V3
 * pairs: 2 half cells, 120 uA
 * from node 1 (ap/an)
-xga vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_half
+xga vss ap an op on vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc gm_half
 * from node 3 (bp/bn), inverted
-xgb vss bn bp op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_half
+xgb vss bn bp op on vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc gm_half
 * loads: 2 units, one a half cell of pairs
 xl vdd op on vcmfb vbpc gm_load n=2
 * cmfb: 15 uA

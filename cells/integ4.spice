@@ -1,11 +1,11 @@
 * integ4: ladder node 4 (L4 of the prototype: X4 = I4 R)
-.subckt integ4 vdd vss ap an bp bn op on vtune vtc0 vtc1 vtc2 vbn vbnc vbpc vcm
+.subckt integ4 vdd vss ap an bp bn op on vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc vbpc vcm
 * C dX4/dt = 2 (G/2) V3 - (G/2) V5
 * pairs: 3 half cells, 180 uA
 * from node 3 (ap/an)
-xga vss ap an op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_pair
+xga vss ap an op on vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc gm_pair
 * from node 5 (bp/bn, the output), inverted
-xgb vss bn bp op on vtune vtc0 vtc1 vtc2 vbn vbnc gm_half
+xgb vss bn bp op on vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc gm_half
 * loads: 3 units, one a half cell of pairs
 xl vdd op on vcmfb vbpc gm_load n=3
 * cmfb: 15 uA

@@ -1,5 +1,5 @@
 * loop_ota: folded-cascode OTA, the tuning loop's integrator
-.subckt loop_ota vdd vss inp inn out ib rst vpreset
+.subckt loop_ota vdd vss inp inn out ib ion irel vpreset
 
 * --- bias from ib: nfet_01v8 2/4 units; ratios are whole units (m= is fine off the signal path)
 * ib: 5 uA sourced in by the bias block; budget <= 30 uA with ib, 9.5 used (R1)
@@ -21,7 +21,7 @@ xmnb vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.15 as=0.15 pd=1.
 * W/L=1/38: vbnc 0.88 V, 0.26 V across the mirror devices (vdsat 0.14)
 
 * --- input pair: nfet_01v8_lvt in weak inversion; Gm = gm of one device
-* no feedback capacitor: a gm-C integrator of the master's error X+ - X- on the tuning line's hold
+* no feedback capacitor: a gm-C integrator of the master's plate samples' difference on the loop's hold
 * capacitor (8.2 pF in hound_ladder; the loop_ota bench loads it with 20 pF);
 * out rises when v(inp) > v(inn); Gm 10-30 uS (14..17), systematic offset <= 1 mV (R1)
 xm1 f1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -44,14 +44,18 @@ xmn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmn2 n2 a vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W=4 L=20: gm/Id 12, so their mismatch enters at 0.4 x; 80 um2 each
 
-* --- reset (R8): rst at vdd ties out to vpreset through a transmission gate (1.4..6 kOhm) and steers
-* the tail off the pair, so nothing winds up
-xmib rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmip rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum inverter for rstb; no static current
-xmst vdd rst t vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* --- integrate, hold and reset (R8): ion = 0 steers the tail off the pair, so out holds; irel = 0
+* ties out to vpreset through a transmission gate (1.4..6 kOhm); in reset both are 0, so nothing
+* winds up
+xmonn ionb ion vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmonp ionb ion vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum inverter for ionb; no static current
+xmrln irelb irel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmrlp irelb irel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum inverter for irelb; no static current
+xmst vdd ionb t vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W=2 L=0.5: gate at vdd lifts t to about 1 V and takes the tail; the pair is off and both branches equal
-xsn out rst vpreset vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp out rstb vpreset vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn out irelb vpreset vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp out irel vpreset vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * preset gate: lvt pMOS carries it at vpreset 0.9..1.4 V (1.4..6 kOhm at 1.62 V); nothing flows through it
 .ends loop_ota

@@ -1,24 +1,70 @@
 * master: the tuning loop's replica transconductor against two switched-capacitor resistors
-.subckt master vdd vss vrefp vrefn vcm xp xn vtune vtc0 vtc1 vtc2 vbn vbnc vbpc ph1 ph1b ph2 ph2b
-+ c1 c1b c2 c2b rst rstb
-* replica gm_pair (as in the ladder) between two choppers on the same phases: vrefp - vrefn in,
-* drains to X+ (xp) and X- (xn), so its offset (sinks' mismatch) is chopped out
-xchi vrefp vrefn gip gin c1 c1b c2 c2b vdd vss chopper
-xg vss gip gin dp dn vtm vtcm0 vtcm1 vtcm2 vbn vbncm gm_pair
+.subckt master vdd vss vcm sp sn vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc vbpc ph1 ph1b ph2 ph2b phs phsb
++ fd fdb c1 c1b c2 c2b run runb
+* references: vrefp, vrefn around vcm, built as a ladder node. The replica's G moves 0.3 to 0.6 %/mV
+* with its input common mode, and the source followers that once made them shifted their mean by
+* a Vsg that follows the corner, 250 mV above vcm at ss_cold (notes/master-reference-cm.md).
+* Two load units source 30 uA a side; sinks of 15 and 45 uA leave 15 uA to flow from vrefp to vrefn
+* through the 39 kOhm between them and the switched capacitors: vrefp - vrefn about 0.3 V before
+* the flying capacitor's share. Its cmfb senses the reservoir rp, rn (below), whose mean the
+* replica holds: sensing vrefp, vrefn left that mean 8 mV under vcm (G +2 %), the plates' and
+* switches' charge taken from the reservoir at ph2's start
+xrl vdd vrefp vrefn vcmfbr vbpcm gm_load n=1
+xrcm vdd vss rp rn vcm vcmfbr vbn cmfb
+* sinks W=4 L=1 on vbn: 15 uA each (the bias unit's density); one on vrefp, three on vrefn
+xrs1 vrefp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs2 vrefn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs3 vrefn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs4 vrefn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l=38: about 39 kOhm (1.0 kOhm per um at 0.35 um plus about 1 kOhm of ends)
+xrr vrefp vrefn vss sky130_fd_pr__res_high_po_0p35 l=38
+* 10 MIM units (2 pF) each
+xcgp vrefp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+xcgn vrefn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+* reference reservoir: rp, rn follow vrefp, vrefn while fd (ph1 and ph2 until phs), and stand
+* alone in phs, when the sample-and-hold takes them. The flying capacitor dips them at ph2's start
+* and the references refill them; isolated
+* in phs they stand still, so the sample and the plates leave one value. Fed through phs too,
+* they crept back 2 mV/ns under the sample and the replica saw 1.4 % less than the capacitors kept;
+* fed in ph1 only, the plates' charge injection moved their mean 5 mV (G +1.3 %)
+* (notes/master-reference-dip.md)
+* TG nfet W=2 || pfet_lvt W=4: about 0.8 kOhm, 3 ns into the reservoir
+xrsp vrefp rp fd fdb vdd vss sw_tg wn=2 wp=4
+xrsn vrefn rn fd fdb vdd vss sw_tg wn=2 wp=4
+* 10 MIM units (2 pF) a side
+xcrp rp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+xcrn rn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+* input sample-and-hold: the replica's gates hold the flying capacitor's plates a (at rp) and b (at
+* rn) as they are at the end of ph2, so pair and switched capacitors see one reference difference;
+* it follows them only in phs, the last 6 to 13 ns of ph2
+* TG nfet W=1 || pfet_lvt W=2 (about 1.5 kOhm into 1 pF, 1.5 ns); 5 MIM units (1 pF) a side against
+* the pair's gates (0.15 pF): a chop edge, just before phs, shares them and phs restores them
+xshp a hp phs phsb vdd vss sw_tg wn=1 wp=2
+xshn b hn phs phsb vdd vss sw_tg wn=1 wp=2
+* half-size dummies on the held side, gates on the opposite lines: they take back the charge that
+* the switches' channels leave on hp, hn as they open (without them the held difference rose
+* 6 mV, 4 %, and its mean 6 mV)
+xdnp hp phsb hp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdpp hp phs hp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnn hn phsb hn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdpn hn phs hn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica gm_pair (as in the ladder) between two choppers on the same phases: the held references
+* in, drains to X+ (xp) and X- (xn), so its offset (sinks' mismatch) is chopped out
+xchi hp hn gip gin c1 c1b c2 c2b vdd vss chopper
+xg vss gip gin dp dn vtm vtcm0 vtcm1 vtcm2 vtcm3 vbn vbncm gm_pair
 xcho dp dn xp xn c1 c1b c2 c2b vdd vss chopper
 * loads and common-mode feedback of a full cell, on the X side of the output chopper
 * loads: 2 units, one a half cell of pairs
 xl vdd xp xn vcmfb vbpcm gm_load n=2
 * cascode gates through their own RC: X's switched-capacitor kicks reach the cascodes' gates
 * (95 mVpp on the shared vbnc line, 14 on vbpc) and, from there, every ladder cell and vtune
-* l=100 um of res_high_po (about 100 kOhm) and 10 MIM units (2 pF): 0.2 us, 20 x at 16 MHz
+* l=100 um of res_high_po (about 101 kOhm) and 10 MIM units (2 pF): 0.2 us, 20 x at 16 MHz
 xrbc vbnc vbncm vss sky130_fd_pr__res_high_po_0p35 l=100
 xcbc vbncm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xrbp vbpc vbpcm vss sky130_fd_pr__res_high_po_0p35 l=100
 xcbp vbpcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 * triode gates through their own RC, for the same reason: the chopper's edges at the pair's sources
-* reach vtune and the finger lines through the triodes' channels (18 mVpp on the finger line); the
-* RC's 0.2 us pole is far above the tuning loop's crossover
+* reach vtune and the finger lines through the triodes' channels (18 mVpp on the finger line)
 xrvt vtune vtm vss sky130_fd_pr__res_high_po_0p35 l=100
 xcvt vtm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xrf0 vtc0 vtcm0 vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -27,18 +73,18 @@ xrf1 vtc1 vtcm1 vss sky130_fd_pr__res_high_po_0p35 l=100
 xcf1 vtcm1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xrf2 vtc2 vtcm2 vss sky130_fd_pr__res_high_po_0p35 l=100
 xcf2 vtcm2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+xrf3 vtc3 vtcm3 vss sky130_fd_pr__res_high_po_0p35 l=100
+xcf3 vtcm3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 * cmfb: 15 uA, as a ladder node's
 xcm vdd vss xp xn vcm vcmfb vbn cmfb
-* switched-capacitor resistors to the opposite references, f_clk C_sc each: at X+ = X- = vcm,
-* G (vrefp - vrefn) / 2 = f_clk C_sc (vrefp - vrefn) / 2, so G = f_clk C_sc; G too large drives
-* X+ above X-, and the loop OTA then lowers vtune
-xscp xp vrefn ph1 ph1b ph2 ph2b vdd vss sc_res
-xscn xn vrefp ph1 ph1b ph2 ph2b vdd vss sc_res
-* X smoothing: 25 MIM units floating (10.3 pF a side differentially): 48 mV of charge-sharing kick
-* a cycle, pole at 1.5 MHz with the 10 kOhm of the SC resistors, well above the loop's crossover
-* (near 120 kHz: notes/vtune-ripple.md)
-xcx xp xn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=25 mult=25
-* reset (R8): X+ shorted to X- while rst; the cmfb holds their mean at vcm (tying each to vcm pushed
+* switched-capacitor resistors, f_clk C_sc from X+ to vrefn and from X- to vrefp: in balance the
+* pair's charge G (vrefp - vrefn) T equals C_sc's, so G = f_clk C_sc; G too large drives X+ above
+* X-. Their plate samples sp, sn are what the loop amplifier compares
+xsc xp xn rp rn sp sn a b ph1 ph1b ph2 ph2b vdd vss sc_res
+* X smoothing: 50 MIM units floating (10.3 pF, 20.6 pF a side differentially): X's ramp through ph1,
+* which the plate samples lag, stays near 0.4 mV/ns
+xcx xp xn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=50 mult=50
+* reset: X+ shorted to X- while run is low; the cmfb holds their mean at vcm (tying each to vcm pushed
 * the nodes' start-up current into the reference string: notes/master-reset.md)
-xr1 xp xn rst rstb vdd vss sw_tg
+xr1 xp xn runb run vdd vss sw_tg
 .ends master

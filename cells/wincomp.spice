@@ -1,4 +1,4 @@
-* wincomp: window comparator on vtune, read by tune_ctrl
+* wincomp: window comparator on vtune and the loop integrator's sign comparator, read by tune_ctrl
 
 * wincomp_cmp: one folded-cascode comparator, out = 1 when inp > inn
 .subckt wincomp_cmp vdd vss inp inn out nb vbp vbpc
@@ -31,8 +31,8 @@ xmip out o vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * output inverter: rail-to-rail level for tune_ctrl
 .ends wincomp_cmp
 
-.subckt wincomp vdd vss vtune vwl vwh ib hi lo
-* bias: budget <= 20 uA with ib
+.subckt wincomp vdd vss vtune vwl vwh vti vpreset ib hi lo cmp
+* bias: budget <= 20 uA with ib, three comparators
 xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4 units of 2/4: the 5 uA diode (ib, sourced in by the bias block); every copy is a whole unit (m= is
 * fine off the signal path)
@@ -42,7 +42,11 @@ xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32
 xmb2 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpcb vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * W/L=1/8: cascode bias, 0.13..0.21 V across the fold sources over corners
-* two comparators, positive-feedback loads, no hysteresis: hi = 1 when vtune > vwh, lo = 1 when vtune < vwl
+* window: positive-feedback loads, no hysteresis: hi = 1 when vtune > vwh, lo = 1 when vtune < vwl
 xhi vdd vss vtune vwh hi ib vbp vbpc wincomp_cmp
 xlo vdd vss vwl vtune lo ib vbp vbpc wincomp_cmp
+* sign of the loop integrator: cmp = 1 when vti > vpreset, read by the code search at the end of each
+* decision's hold; the same cell, one more tail unit on ib (about 3 uA with its fold and gain stage);
+* its trip-point spread (2 mV, 1 sigma) is small against the integrated error of a decision
+xcmp vdd vss vti vpreset cmp ib vbp vbpc wincomp_cmp
 .ends wincomp

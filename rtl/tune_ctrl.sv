@@ -3,57 +3,133 @@
 
 // port order is the Icarus d_cosim order: inputs, then outputs
 module tune_ctrl (
-    input  logic       clk,   // 16 MHz; every flop on its rising edge
-    input  logic       en,    // 1 runs the loop; asynchronous, from a pad
-    input  logic       hi,    // window comparator: vtune above vwh
-    input  logic       lo,    // window comparator: vtune below vwl
-    output logic       rst,   // 1 holds master X+/X- at vcm, the loop integrator, vtune at vpreset
-    output logic       chop,  // chopper control: clk/4, 0 while rst
-    output logic [2:0] vtc    // coarse code, binary 1:2:4 finger units, sent as code ^ 3'b100
+    input  logic       clk,    // 16 MHz; every flop on its rising edge
+    input  logic       en,     // 1 runs the loop; asynchronous, from a pad
+    input  logic       cmp,    // integrator output above vpreset at the decision: G too small
+    input  logic       hi,     // window comparator: vtune above vwh
+    input  logic       lo,     // window comparator: vtune below vwl
+    output logic       run,    // 0 shorts master X+/X-; 1 from the release edge
+    output logic       irel,   // 1 releases the loop integrator's output from vpreset
+    output logic       ion,    // 1 integrates (tail on)
+    output logic       track,  // 1: vtune follows the fine loop; 0: vtune at vpreset
+    output logic       xfer,   // one clock a chop period in the fine loop: integrator to vtune
+    output logic       chop,   // master's chopper control
+    output logic [3:0] vtc     // coarse code, binary 1:2:4:8 finger units, sent as code ^ 4'b1000
 );
 
-  localparam logic [2:0] VtcMid = 3'b100;  // 4 of 0..7 fingers' units: the middle of the range
   // output bits whose finger driver inverts: the all-zero output, which reset gives and which the
-  // co-simulation gives at an operating point, is then the middle code
-  localparam logic [2:0] VtcInv = 3'b100;
+  // co-simulation gives at an operating point, is then the middle code 1000
+  localparam logic [3:0] VtcInv = 4'b1000;
+  localparam logic [4:0] LeadLast = 5'd7;    // lead-in: 8 clocks
+  localparam logic [4:0] WinLast = 5'd15;    // window: q 0..15, one chop period
+  localparam logic [4:0] HoldLast = 5'd19;   // hold: q 16..19; the decision ends q 19
+  localparam logic [4:0] StepLast = 5'd23;   // reset: q 20..23
+
+  typedef enum logic [1:0] {
+    Lead   = 2'd0,
+    Search = 2'd1,
+    Fine   = 2'd2
+  } phase_t;
 
   logic en_meta;      // first synchroniser flop, may go metastable
-  logic rst_q;        // second synchroniser flop
-  logic [1:0] div;    // clk/4 divider; chop is its MSB
+  logic run_q;        // second synchroniser flop
+  phase_t phase, phase_n;
+  logic [4:0] q, q_n;         // clock within the lead-in or decision; the fine loop's p is q[3:0]
+  logic [3:0] trial, trial_n;  // one-hot: the bit under decision
+  logic [3:0] vtc_q, vtc_n;    // the code as sent (code ^ VtcInv): reset 0 is code 1000
+  logic [3:0] code;
+  logic irel_q, ion_q, track_q, xfer_q, chop_q;
+  logic decide, last_trial;
+  logic [4:0] p_n;             // the fine loop's next p
 
-  // Two-flop reset synchroniser: en low holds rst at once (asynchronously, so the loop is held with
-  // the clock stopped and from time zero); en rising releases rst on the second rising clk edge
-  // after it, so master, integrator and preset are all released on that one edge.
+  // Two-flop reset synchroniser: en low resets every flop at once; en rising releases run on the
+  // second rising clk edge after it, and the schedule counts from that edge.
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
       en_meta <= 1'b0;
-      rst_q   <= 1'b1;
+      run_q   <= 1'b0;
     end else begin
       en_meta <= 1'b1;
-      rst_q   <= ~en_meta;
+      run_q   <= en_meta;
     end
   end
-  // rst_q is already 1 whenever en is low; the OR makes that hold at time zero too, where a
-  // simulator sees no en edge. It cannot glitch: en rises while rst_q is 1.
-  assign rst = rst_q | ~en;
 
-  // Chopper: clk/4, starts at 0 on the release edge, first rises two clocks later.
-  always_ff @(posedge clk or posedge rst) begin
-    if (rst) div <= 2'd0;
-    else     div <= div + 2'd1;
+  // next state; held in its reset value until the release edge has passed
+  assign code = vtc_q ^ VtcInv;
+  assign decide = run_q && (phase == Search) && (q == HoldLast);
+  assign last_trial = trial[0];
+  assign p_n = {1'b0, q[3:0] + 4'd1};
+  always_comb begin
+    phase_n = phase;
+    q_n     = q;
+    trial_n = trial;
+    vtc_n   = vtc_q;
+    if (run_q) begin
+      case (phase)
+        Lead: begin
+          q_n = q + 5'd1;
+          if (q == LeadLast) begin
+            phase_n = Search;
+            q_n     = 5'd0;
+          end
+        end
+        Search: begin
+          q_n = q + 5'd1;
+          if (q == StepLast) begin
+            q_n     = 5'd0;
+            trial_n = trial >> 1;
+            if (last_trial) phase_n = Fine;
+          end
+        end
+        default: q_n = p_n;  // Fine: a free 4-bit counter
+      endcase
+    end
+    // decision: cmp = 1 keeps the trial bit, cmp = 0 clears it; the next lower bit is the trial
+    if (decide) vtc_n = (code & ~(trial & {4{~cmp}}) | (trial >> 1)) ^ VtcInv;
   end
-  assign chop = div[1];
 
-  // Coarse code: the middle value, loaded while rst and held.  A register, not a constant assign:
-  // d_cosim sends only changes (notes/tune_ctrl-constant-code.md).
-  logic [2:0] code;
-  always_ff @(posedge clk or posedge rst) begin
-    if (rst) code <= VtcMid;
-    else     code <= code;
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      phase <= Lead;
+      q     <= 5'd0;
+      trial <= 4'b1000;
+      vtc_q <= 4'b0000;
+    end else begin
+      phase <= phase_n;
+      q     <= q_n;
+      trial <= trial_n;
+      vtc_q <= vtc_n;
+    end
   end
-  assign vtc = code ^ VtcInv;
+
+  // outputs registered from the next state, so none decodes (or glitches) after a clock edge
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      irel_q  <= 1'b0;
+      ion_q   <= 1'b0;
+      track_q <= 1'b0;
+      xfer_q  <= 1'b0;
+      chop_q  <= 1'b0;
+    end else begin
+      irel_q  <= (phase_n == Fine) || (phase_n == Search && q_n <= HoldLast);
+      ion_q   <= (phase_n == Fine) || (phase_n == Search && q_n <= WinLast);
+      track_q <= (phase_n == Fine);
+      xfer_q  <= (phase_n == Fine) && (q_n[3:0] == 4'd15);
+      chop_q  <= (phase_n == Fine || (phase_n == Search && q_n <= WinLast)) && q_n[3];
+    end
+  end
+
+  // The AND with en gives 0 from time zero, where a simulator sees no en edge and the flops are
+  // unknown until the first clock; it cannot glitch, as every flop is 0 whenever en rises.
+  assign run   = run_q & en;
+  assign irel  = irel_q & en;
+  assign ion   = ion_q & en;
+  assign track = track_q & en;
+  assign xfer  = xfer_q & en;
+  assign chop  = chop_q & en;
+  assign vtc   = vtc_q & {4{en}};
 
   logic unused_ok;
-  assign unused_ok = hi ^ lo;  // the window comparator's outputs: no code search reads them
+  assign unused_ok = hi ^ lo;  // the window comparator: not read
 
 endmodule

@@ -1,11 +1,15 @@
 #!/usr/bin/env bash
-# The project's test command: the Python tests, then the sign-off, then the pending list.
+# The project's test command: the Python tests, the logic's bench, the sign-off, the pending list.
 # Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on signoff/pending.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 python3 -m pytest -q tests
 rc=$?
 if [ $rc -ne 0 ]; then echo "tests: pytest failed ($rc)"; exit $rc; fi
+# the logic's self-checking bench (Icarus), with its reset test
+make check-logic
+rc=$?
+if [ $rc -ne 0 ]; then echo "tests: make check-logic failed ($rc)"; exit $rc; fi
 t0=$(date +%s)
 signoff run signoff/hound-ladder.toml | tee build/signoff.log
 rc=${PIPESTATUS[0]}

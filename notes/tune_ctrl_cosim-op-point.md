@@ -7,3 +7,6 @@
   (rstb to 0) for the first 2 ns, so the operating point is held; delay=0.3n in the deck's model line.
   The gate netlist has neither problem (level-sensitive reset).
 - Run: /tmp/hA/t_cosim.sp, rst at 0, 5 ns and its release edge.
+- Since: tune_ctrl's reset state is its all-zero output (run, irel, ion, track, xfer, chop and the
+  code as sent all 0), so d_cosim's zeros at the operating point are the reset state and the
+  wrapper forces nothing.
