@@ -109,7 +109,7 @@ While designing, one bench at one corner: `signoff sim signoff/hound-ladder.toml
 | benches/ | plain ngspice decks (fixture.inc and hold.inc: the specification's bench and its lock-and-hold), post.py (band-edge rule, FFT, swing search, lock time) |
 | model/ | ladder synthesis (ladder_design.py), the state-space model with its bench, the capacitors' predistortion on the model (predistort.py) |
 | signoff/ | the sign-off configuration, the locked limits, the pending list |
-| docs/ | datasheet, review table (R1 to R10), plots |
+| docs/ | datasheet, review table (R1 to R13, R19 to R23, R27), plots |
 | doc/ | the second review's cases and what became of them |
 | notes/ | one note per design failure met: seen, cause, fix, run |
 | tests/ | pytest cases of the measurement and model code; the logic's Icarus bench; faults/, the planted faults' patches; run.sh, the test command |
