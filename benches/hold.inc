@@ -1,11 +1,11 @@
 * hold.inc: the held benches' lock transient and hold (specification, part 2)
 .control
 set num_threads=1
-* operating points by a pseudo-transient: Newton and gmin stepping reported success on this circuit
-* with nodes that broke KCL (notes/operating-point.md); every DC solution is then checked below.
-* 50 ns steps over 20 us: the same operating point as 10 ns steps (within 1 mV, on a
-* clkgen gate's inner node) in a third of the time (notes/sim-unit-multiplicity.md); the logic's
-* inputs end it away from their thresholds (vti reset under vpreset: notes/top-op-event-alternation.md)
+* operating points by gmin and source stepping, then a pseudo-transient of 50 ns steps over 20 us
+* (the same point as 10 ns steps within 1 mV, in a third of the time: notes/sim-unit-multiplicity.md);
+* the pseudo-transient alone failed on this circuit (notes/top-op-event-alternation.md), and Newton
+* and gmin stepping once reported success with nodes that broke KCL (notes/operating-point.md):
+* every DC solution is checked below.
 * every device evaluated at every step, the operating points too: with bypass, gmin stepping
 * ended at points with vbn at 10 mV (notes/top-op-event-alternation.md)
 option bypass=0

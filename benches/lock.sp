@@ -8,8 +8,8 @@ hound-ladder lock: lock time from enable, the code searched, and vtune's margin 
 .option bypass=0
 .control
 set num_threads=1
-* the start's operating point by a pseudo-transient (notes/operating-point.md); the logic's inputs
-* end it away from their thresholds (vti reset under vpreset: notes/top-op-event-alternation.md)
+* the start's operating point by gmin and source stepping, then a pseudo-transient: the
+* pseudo-transient alone failed on this circuit (notes/top-op-event-alternation.md)
 optran 0 1 1 50n 20u 0
 save v(vtune) v(vdd) v(xdut.vti) v(xdut.vpreset) v(xdut.cmp) v(xdut.track) v(xdut.xfer)
 + v(xdut.k0) v(xdut.k1) v(xdut.k2) v(xdut.k3)

@@ -5,8 +5,8 @@ hound-ladder power: supply power once locked, clock running, inputs at rest
 .include $ROOT/benches/fixture.inc
 .control
 set num_threads=1
-* the start's operating point by a pseudo-transient (notes/operating-point.md); the logic's inputs
-* end it away from their thresholds (vti reset under vpreset: notes/top-op-event-alternation.md)
+* the start's operating point by gmin and source stepping, then a pseudo-transient: the
+* pseudo-transient alone failed on this circuit (notes/top-op-event-alternation.md)
 * every device evaluated at every step, the operating point too: with bypass, gmin stepping
 * ended at points with vbn at 10 mV (notes/top-op-event-alternation.md)
 option bypass=0

@@ -44,7 +44,9 @@ xmn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmn2 n2 a vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W=4 L=20: gm/Id 12, so their mismatch enters at 0.4 x; 80 um2 each
 
-* --- integrate, hold and reset (R8): ion = 0 steers the tail off the pair, so out holds; irel = 0
+* --- integrate, hold and reset (R8): ion = 0 steers the tail off the pair, so out holds but for the
+* fold and mirror branches' mismatch (out drifted 35 mV in a 0.25 us hold on 2 pF in the whole
+* circuit at tt: notes/preset-buffer.md); irel = 0
 * ties out to vpreset through a transmission gate (1.4..6 kOhm); in reset both are 0, so nothing
 * winds up
 xmonn ionb ion vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -18,7 +18,7 @@ xrs3 vrefn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xrs4 vrefn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * l=38: about 39 kOhm (1.0 kOhm per um at 0.35 um plus about 1 kOhm of ends)
 xrr vrefp vrefn vss sky130_fd_pr__res_high_po_0p35 l=38
-* 10 MIM units (2 pF) each
+* 10 MIM units (2 pF) each: they carry the references through the reservoir's refill in ph1
 xcgp vrefp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xcgn vrefn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 * reference reservoir: rp, rn follow vrefp, vrefn while fd (ph1 and ph2 until phs), and stand
@@ -36,9 +36,9 @@ xcrp rp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xcrn rn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 * input sample-and-hold: the replica's gates hold the flying capacitor's plates a (at rp) and b (at
 * rn) as they are at the end of ph2, so pair and switched capacitors see one reference difference;
-* it follows them only in phs, the last 6 to 13 ns of ph2
+* it follows them only in phs, the last 12 to 22 ns of ph2 (clkgen bench)
 * TG nfet W=1 || pfet_lvt W=2 (about 1.5 kOhm into 1 pF, 1.5 ns); 5 MIM units (1 pF) a side against
-* the pair's gates (0.15 pF): a chop edge, just before phs, shares them and phs restores them
+* the pair's gates (0.15 pF): a chop edge, 2 to 4 ns into phs, shares them and phs restores them
 xshp a hp phs phsb vdd vss sw_tg wn=1 wp=2
 xshn b hn phs phsb vdd vss sw_tg wn=1 wp=2
 * half-size dummies on the held side, gates on the opposite lines: they take back the charge that
