@@ -1,4 +1,4 @@
-hound-ladder dr: dynamic range, tuning held
+hound-ladder dr: dynamic range and output noise by device class, tuning held
 .include $ROOT/benches/levels.inc
 * tune_ctrl by Verilator (make rtl), which restarts for each analysis (notes/cosim-restart.md)
 .model tune_ctrl_dc d_cosim simulation="$ROOT/build/tune_ctrl_vl.so" delay=0.3n
@@ -10,9 +10,12 @@ set num_threads=1
 * DR: the swing at -40 dBc IM3 against the output noise over 10 kHz to 2 MHz (post.py)
 * the lock's save list would leave .noise with no data: clear it for the noise run
 delete all
-noise v(outp,outn) vid dec 50 10k 3meg
+* with a summary (the last 1), the plot holds each device's contribution too: post.py classes them
+noise v(outp,outn) vid dec 50 10k 3meg 1
 setplot previous
 wrdata noise.dat onoise_spectrum
+set filetype=binary
+write noise_dev.raw
 * held gains at the two tones
 save v(outp) v(outn)
 ac lin 21 1meg 1.2meg

@@ -33,3 +33,10 @@ vholdon holdon 0 0
 vhold vh 0 0
 shold vtune vh holdon 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+* a start for the operating point: every ladder node's outputs near vcm. The ladder has a second,
+* latched operating point (node 1 near 0.54 V, node 2 near the supply, the output near 0.4 V: each
+* node's inputs take the pairs' sinks out of saturation, which the cmfb's quarter of the load
+* current cannot answer), where the pseudo-transient landed at ss_cold (notes/ladder-cm-latch.md)
+.nodeset v(xdut.xlad.v1p)=1.0 v(xdut.xlad.v1n)=1.0 v(xdut.xlad.x2p)=1.0 v(xdut.xlad.x2n)=1.0
++ v(xdut.xlad.v3p)=1.0 v(xdut.xlad.v3n)=1.0 v(xdut.xlad.x4p)=1.0 v(xdut.xlad.x4n)=1.0
++ v(outp)=1.0 v(outn)=1.0

@@ -2,7 +2,7 @@ master: balance, tracking and chop errors with vtune forced, at the code the sea
 .include $ROOT/cells/master.spice
 vdd vdd 0 {vdd}
 iref 0 iref 10u
-xb vdd 0 iref vbn vbnc vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc bias
+xb vdd 0 iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc bias
 vo ib_ota 0 0.8
 vw ib_wc 0 0.8
 * clkgen phases from a 16 MHz clk; chop at clk/16, changing 0.6 ns after a clk rising edge, as
@@ -23,7 +23,7 @@ bf0 vtc0 0 v = v(vtune) * v(bb0)
 bf1 vtc1 0 v = v(vtune) * v(bb1)
 bf2 vtc2 0 v = v(vtune) * v(bb2)
 bf3 vtc3 0 v = v(vtune) * v(bb3)
-xm vdd 0 vcm sp sn vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc vbpc ph1 ph1b ph2 ph2b phs phsb fd fdb
+xm vdd 0 vcm sp sn vtune vtc0 vtc1 vtc2 vtc3 vbn vbpc ph1 ph1b ph2 ph2b phs phsb fd fdb
 + c1 c1b c2 c2b run runb master
 * the plate samples' load: the loop amplifier's input gates (about 1.4 pF each)
 csp sp 0 1.4p
@@ -42,10 +42,10 @@ vao ox ao 0
 vbo ox bo 0
 vco ox co 0
 vdo ox do 0
-xga 0 ha hb ao oa vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc gm_pair
-xgb 0 hb ha bo ob vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc gm_pair
-xgc 0 sc sd co oc vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc gm_pair
-xgd 0 sd sc do od vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc gm_pair
+xga 0 ha hb ao oa vtune vtc0 vtc1 vtc2 vtc3 vbn gm_half
+xgb 0 hb ha bo ob vtune vtc0 vtc1 vtc2 vtc3 vbn gm_half
+xgc 0 sc sd co oc vtune vtc0 vtc1 vtc2 vtc3 vbn gm_half
+xgd 0 sd sc do od vtune vtc0 vtc1 vtc2 vtc3 vbn gm_half
 vao2 ox oa 0
 vbo2 ox ob 0
 vco2 ox oc 0
@@ -60,17 +60,18 @@ vpo ox po 0
 vqo ox qo 0
 vpo2 ox op2 0
 vqo2 ox oq2 0
-xgp 0 sc sd po op2 vpreset vq0 vq1 vq2 vq3 vbn vbnc gm_pair
-xgq 0 sd sc qo oq2 vpreset vq0 vq1 vq2 vq3 vbn vbnc gm_pair
+xgp 0 sc sd po op2 vpreset vq0 vq1 vq2 vq3 vbn gm_half
+xgq 0 sd sc qo oq2 vpreset vq0 vq1 vq2 vq3 vbn gm_half
 * C_sc on its own (the same 30 units as sc_res)
 vcs cs 0 dc 0 ac 1
 xcs cs 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=30 mult=30
+.csparam vddc={vdd}
 .control
 set num_threads=1
 * operating points by a pseudo-transient: Newton and gmin stepping returned points with the bias
 * block's vbn at 10 mV on this deck (notes/operating-point.md)
 optran 0 0 0 50n 20u 0
-save v(sp) v(sn) v(xm.hp) v(xm.hn) i(vcs) i(vao) i(vbo) i(vco) i(vdo) i(vao2) i(vbo2) i(vco2) i(vdo2) i(vpo) i(vqo) i(vpo2) i(vqo2)
+save v(sp) v(sn) v(xm.hp) v(xm.hn) i(vcs) i(vao) i(vbo) i(vco) i(vdo) i(vao2) i(vbo2) i(vco2) i(vdo2) i(vpo) i(vqo) i(vpo2) i(vqo2) v(vpreset)
 * f_clk C_sc, with C_sc measured here
 ac lin 1 1meg 1meg
 let ics = imag(i(vcs))
@@ -112,15 +113,25 @@ foreach bit 3 2 1 0
     set code = $&cn
   end
 end
+* the ramp for the balance: around vpreset, where the search holds vtune, 0.3 V under it to 0.35 V
+* over it (at most vdd - 0.12 V): a fixed 0.9 to 1.6 V missed the balance at ff_cold
+let vpe = v(vpreset)[length(v(vpreset)) - 1]
+let vlo = vpe - 0.3
+let vhi = vpe + 0.35
+if vhi > vddc - 0.12
+  let vhi = vddc - 0.12
+end
+set vlo = $&vlo
+set vhi = $&vhi
 * chopping on, then off (chop held low: c2 on throughout)
 foreach mode 1 0
   if $mode = 0
     alter @vchop[pulse] = [ 0 0 505.6n 0.2n 0.2n 499.8n 1u ]
   end
-  * find the balance: vtune ramps 0.9 to 1.6 V from 6 to 20 us (the references' and X's
-  * common-mode loops settle in the first 6 us); the plate samples' mean over each chop period
-  * changes sign near the balance
-  alter @vt[pwl] = [ 0 0.9 6u 0.9 20u 1.6 ]
+  * find the balance: vtune ramps vlo to vhi from 6 to 20 us (the references' and X's common-mode
+  * loops settle in the first 6 us); the plate samples' mean over each chop period changes sign
+  * near the balance
+  alter @vt[pwl] = [ 0 $vlo 6u $vlo 20u $vhi ]
   tran 1n 20u
   let sd = v(sp) - v(sn)
   let vc = 0
@@ -130,7 +141,7 @@ foreach mode 1 0
     let ta = kk * 1u
     let tb = ta + 1u
     meas tran dk avg sd from=$&ta to=$&tb
-    let vk = 0.9 + 0.05 * (kk - 5.5)
+    let vk = $vlo + ($vhi - $vlo) * (kk - 5.5) / 14
     if kk > 7
       if vc = 0
         if dprev * dk < 0
@@ -143,8 +154,8 @@ foreach mode 1 0
     let kk = kk + 1
   end
   if vc = 0
-    echo "master: no balance between 0.9 and 1.6 V"
-    let vc = 1.25
+    echo "master: no balance between $vlo and $vhi V"
+    let vc = ($vlo + $vhi) / 2
   end
   * the ramp's plate samples lag it by about 0.8 us (40 mV), so the balance lies below vc: measure
   * at vc - 70 mV, vc - 35 mV and vc (until 10, 16 and 22 us), each over the last three whole chop

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 * the tuning master alone, its phases from clkgen on an ideal clock, its loop closed by an ideal
 * integrator
 iref1 0 ir1 10u
-xb1 vdd 0 ir1 vbn1 vbnc1 vbpc1 vcm1 vpre1 vprl1 vwl1 vwh1 ibo1 ibw1 bias
+xb1 vdd 0 ir1 vbn1 vbp1 vbpc1 vcm1 vpre1 vprl1 vwl1 vwh1 ibo1 ibw1 bias
 vo1 ibo1 0 0.8
 vw1 ibw1 0 0.8
 * ideal 16 MHz clk, and chop at clk/16, changing 0.6 ns after a clk rising edge as tune_ctrl gives
@@ -27,7 +27,7 @@ xcg vdd 0 clk chop ph1 ph1b ph2 ph2b c1 c1b c2 c2b phs phsb fd fdb clkgen
 vrun run 0 pwl(0 0 0.5u 0 0.501u {vdd})
 brunb runb 0 v = {vdd} - v(run)
 * middle code 8: the top finger line at vtune, the others at 0
-xm vdd 0 vcm1 sp sn vtm 0 0 0 vtcm vbn1 vbnc1 vbpc1 ph1 ph1b ph2 ph2b phs phsb fd fdb
+xm vdd 0 vcm1 sp sn vtm 0 0 0 vtcm vbn1 vbpc1 ph1 ph1b ph2 ph2b phs phsb fd fdb
 + c1 c1b c2 c2b run runb master
 evtcm vtcm 0 vtm 0 1
 * the plate samples' load: the loop amplifier's input gates (about 1.4 pF each)
@@ -49,7 +49,7 @@ vtl vtl 0 1.25
 * middle code 8: vtc3 = vtune, vtc0 = vtc1 = vtc2 = 0
 evtc3 vtc3 0 vtl 0 1
 iref2 0 ir2 10u
-xb2 vdd 0 ir2 vbn2 vbnc2 vbpc2 vcm2 vpre2 vprl2 vwl2 vwh2 ibo2 ibw2 bias
+xb2 vdd 0 ir2 vbn2 vbp2 vbpc2 vcm2 vpre2 vprl2 vwl2 vwh2 ibo2 ibw2 bias
 vo2 ibo2 0 0.8
 vw2 ibw2 0 0.8
 vid vx 0 dc 0 ac 1
@@ -58,7 +58,7 @@ ep sp cmi vx 0 0.5
 en sn cmi vx 0 -0.5
 rsp sp inp 1k
 rsn sn inn 1k
-xl vdd 0 inp inn outp outn vtl 0 0 0 vtc3 vbn2 vbnc2 vbpc2 vcm2 ladder
+xl vdd 0 inp inn outp outn vtl 0 0 0 vtc3 vbn2 vbp2 vbpc2 vcm2 ladder
 rl outp outn 10k
 clp outp 0 2p
 cln outn 0 2p
@@ -66,7 +66,7 @@ cln outn 0 2p
 * ---------------------------------------------------------------- (3) blocks
 * the blocks at the same vtune and code, for the state-space model (model/hlmodel.py)
 iref3 0 ir3 10u
-xb3 vdd 0 ir3 vbn3 vbnc3 vbpc3 vcm3 vpre3 vprl3 vwl3 vwh3 ibo3 ibw3 bias
+xb3 vdd 0 ir3 vbn3 vbp3 vbpc3 vcm3 vpre3 vprl3 vwl3 vwh3 ibo3 ibw3 bias
 vo3 ibo3 0 0.8
 vw3 ibw3 0 0.8
 * cmx: an ideal copy of vcm, the common mode of every ladder node (cmfb target)
@@ -85,29 +85,29 @@ vipa cp pai 0
 vina cn pani 0
 vopa pao cmx 0
 vona paon cmx 0
-xpa 0 pai pani pao paon vtl 0 0 0 vtc3 vbn3 vbnc3 gm_pair
+xpa 0 pai pani pao paon vtl 0 0 0 vtc3 vbn3 gm_pair
 * gm_half
 viha cp hai 0
 vinh cn hani 0
 voha hao cmx 0
 vonh haon cmx 0
-xha 0 hai hani hao haon vtl 0 0 0 vtc3 vbn3 vbnc3 gm_half
+xha 0 hai hani hao haon vtl 0 0 0 vtc3 vbn3 gm_half
 * gm_in, inputs at the mixer's 0.9 V
 vopi gio cmx 0
 voni gion cmx 0
-xgi 0 ip in gio gion vtl 0 0 0 vtc3 vbn3 vbnc3 gm_in
+xgi 0 ip in gio gion vtl 0 0 0 vtc3 vbn3 gm_in
 * the five nodes, inputs at their common modes, outputs shorted differentially by vsK (AC 1; CM left
 * to the cmfb): node admittance Y_K = -2 i(vsK) per side (output conductance, and the termination
 * cell for nodes 1 and 5; capacitance: MIM, cmfb units, devices, wire estimate)
-xi1 vdd 0 ci ci cmx cmx o1p o1n vtl 0 0 0 vtc3 vbn3 vbnc3 vbpc3 vcm3 integ1
+xi1 vdd 0 ci ci cmx cmx o1p o1n vtl 0 0 0 vtc3 vbn3 vbp3 vbpc3 vcm3 integ1
 vs1 o1p o1n dc 0 ac 1
-xi2 vdd 0 cmx cmx cmx cmx o2p o2n vtl 0 0 0 vtc3 vbn3 vbnc3 vbpc3 vcm3 integ2
+xi2 vdd 0 cmx cmx cmx cmx o2p o2n vtl 0 0 0 vtc3 vbn3 vbp3 vbpc3 vcm3 integ2
 vs2 o2p o2n dc 0 ac 1
-xi3 vdd 0 cmx cmx cmx cmx o3p o3n vtl 0 0 0 vtc3 vbn3 vbnc3 vbpc3 vcm3 integ3
+xi3 vdd 0 cmx cmx cmx cmx o3p o3n vtl 0 0 0 vtc3 vbn3 vbp3 vbpc3 vcm3 integ3
 vs3 o3p o3n dc 0 ac 1
-xi4 vdd 0 cmx cmx cmx cmx o4p o4n vtl 0 0 0 vtc3 vbn3 vbnc3 vbpc3 vcm3 integ4
+xi4 vdd 0 cmx cmx cmx cmx o4p o4n vtl 0 0 0 vtc3 vbn3 vbp3 vbpc3 vcm3 integ4
 vs4 o4p o4n dc 0 ac 1
-xi5 vdd 0 cmx cmx o5p o5n vtl 0 0 0 vtc3 vbn3 vbnc3 vbpc3 vcm3 integ5
+xi5 vdd 0 cmx cmx o5p o5n vtl 0 0 0 vtc3 vbn3 vbp3 vbpc3 vcm3 integ5
 vs5 o5p o5n dc 0 ac 1
 * the nodes' differential short-circuit currents i_p - i_n = 2 i(vsK), as voltages for .noise: each
 * node's short-circuit noise current (its pairs, loads and cmfb)

@@ -1,7 +1,7 @@
 * hound_ladder: fifth-order 0.5 dB Chebyshev gm-C low-pass, 2 MHz band edge
 .subckt hound_ladder vdd vss inp inn outp outn clk en iref vtune tc0 tc1 tc2 tc3
 * bias from iref (10 uA sunk)
-xbias vdd vss iref vbn vbnc vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc bias
+xbias vdd vss iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc bias
 * logic: en 1 runs the loop, 0 resets it; clk 16 MHz; k0..k3 the code as sent (top bit inverted)
 xctl vdd vss clk en cmp hi lo run runb irel irelb ion ionb track trackb xfer xferb chop k0 k1 k2 k3
 + tune_ctrl_cosim
@@ -19,7 +19,7 @@ xfm2 vdd vss vtune e2 e2b vtc2 finger_mux
 * so the operating point, taken with the co-simulated outputs at 0, is the reset state
 xfm3 vdd vss vtune e3b e3 vtc3 finger_mux
 * background switched-capacitor tuning master; sp, sn: its plate samples
-xmas vdd vss vcm sp sn vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc vbpc ph1 ph1b ph2 ph2b phs phsb fd fdb
+xmas vdd vss vcm sp sn vtune vtc0 vtc1 vtc2 vtc3 vbn vbpc ph1 ph1b ph2 ph2b phs phsb fd fdb
 + c1 c1b c2 c2b run runb master
 * loop integrator: sn into inp, so vti falls while G is too large (sp above sn); ion = 0 holds it,
 * irel = 0 ties vti to vprl, 6 mV under vpreset (bias)
@@ -42,5 +42,5 @@ xtx vti vtune xfer xferb vdd vss sw_tg
 xwin vdd vss vtune vwl vwh vti vpreset ib_wc hi lo cmp wincomp
 * filter: in from the mixer at 0.9 V common mode (the bench's 1 kOhm a side); out to the ADC driver,
 * 2 pF a side and 10 kOhm differential
-xlad vdd vss inp inn outp outn vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc vbpc vcm ladder
+xlad vdd vss inp inn outp outn vtune vtc0 vtc1 vtc2 vtc3 vbn vbp vbpc vcm ladder
 .ends hound_ladder

@@ -1,19 +1,20 @@
 * integ2: ladder node 2 (L2 of the prototype: X2 = I2 R)
-.subckt integ2 vdd vss ap an bp bn op on vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc vbpc vcm
-* C dX2/dt = (G/2) V1 - (G/2) V3
-* pairs: 2 half cells, 120 uA
+.subckt integ2 vdd vss ap an bp bn op on vtune vtc0 vtc1 vtc2 vtc3 vbn vbp vbpc vcm
+* C dX2/dt = 2 G_h V1 - 2 G_h V3: twice the other nodes' admittance (C and G together), since this
+* node carries the largest share of the output noise (model/budget.py, model/ladder_design.py)
+* pairs: 4 half cells of G_h = 100 uS, 320 uA
 * from node 1 (ap/an)
-xga vss ap an op on vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc gm_half
+xga vss ap an op on vtune vtc0 vtc1 vtc2 vtc3 vbn gm_pair
 * from node 3 (bp/bn), inverted
-xgb vss bn bp op on vtune vtc0 vtc1 vtc2 vtc3 vbn vbnc gm_half
-* loads: 2 units, one a half cell of pairs
-xl vdd op on vcmfb vbpc gm_load n=2
-* cmfb: 15 uA
+xgb vss bn bp op on vtune vtc0 vtc1 vtc2 vtc3 vbn gm_pair
+* loads: 4 units, one a half cell of pairs
+xl vdd vss op on vcmfb vbpc gm_load n=4
+* cmfb: 20 uA
 xcm vdd vss op on vcm vcmfb vbn cmfb
-* integrating MIM, floating (a side: twice the units, plus the cmfb's two units and the devices);
-* the count is trimmed on the transistor ladder at tt: notes/ladder-trim.md
-xc op on sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=14 mult=14
-* wire-load estimate (the node is not drawn): 30 fF per side
-cw1 op vss 30f
-cw2 on vss 30f
+* integrating MIM, floating (a side: twice the units, plus the cmfb's eleven units and the devices):
+* the design equations' C_k (model/ladder_design.py) less what the node already holds
+xc op on sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=64 mult=64
+* wire-load estimate (the node is not drawn): 40 fF per side
+cw1 op vss 40f
+cw2 on vss 40f
 .ends integ2

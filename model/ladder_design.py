@@ -22,16 +22,21 @@ import sys
 
 import numpy as np
 
-G = 100e-6            # S, one full transconductor cell (half circuit), set by the tuning loop
+G = 200e-6            # S, one full transconductor cell (half circuit), set by the tuning loop
 HALF = G / 2          # S, one half cell
 F_EDGE = 2.0e6        # Hz, end of the ripple band
 WP = 2 * np.pi * F_EDGE
 GK = [1.7058, 1.2296, 2.5408, 1.2296, 1.7058]   # 0.5 dB Chebyshev, n = 5, doubly terminated
 G_LOAD = 200e-6       # S per side: 10 kOhm differential from the bench
 C_LOAD = 2e-12        # F per side from the bench
-IMP5 = 3.0            # node 5 impedance scaling before rounding (termination G_LOAD + one cell)
+IMP5 = 1.72           # node 5 impedance scaling before rounding: its termination (G_LOAD + its own
+                      # cells) a whole number of half cells
 C_UNIT = 0.2060e-12   # F, one 10 um x 10 um cap_mim_m3_1 at tt (measured in ngspice)
 SWING_MAX = 1.1       # no node may swing more than this times the output
+# admittance level of each node against the others: every coupling into node k and its C_k scale
+# together (the loops and the swings stay); node 2 carries the largest share of the output noise
+# (model/budget.py), so it is doubled: its noise voltage falls by sqrt 2 for 2 half cells more
+ADMITTANCE = [1, 2, 1, 1, 1]
 
 
 def state_space(gm, cap, g_out=None):
@@ -91,7 +96,7 @@ def design():
     s = np.maximum(peak0 / SWING_MAX, 1.0)
     s[4] = 1.0
     gm_ideal = ideal_couplings(s)
-    n_half = {k: max(1, int(round(abs(g) / HALF))) for k, g in gm_ideal.items()}
+    n_half = {k: max(1, int(round(abs(g) / HALF))) * ADMITTANCE[k[0]] for k, g in gm_ideal.items()}
     n_half[(4, 4)] = int(round((IMP5 * G - G_LOAD) / HALF))
     gm = {k: np.sign(gm_ideal[k]) * n_half[k] * HALF for k in gm_ideal}
     # 3. capacitors that keep every loop of the prototype: terminations fix C1 and C5, then each
