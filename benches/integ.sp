@@ -107,9 +107,9 @@ meas ac fu when h2db=0
 * C_eff of node 2 = 2 G / (2 pi f_u): it is driven by a gm_pair, two of the half cell measured in
 * the same run
 let ceff = 2 * g0 / (2 * 3.14159265 * fu)
-* MIM a side: 2 x 64 floating units (integ2), and the cmfb's eleven units (one across its sense
+* MIM a side: 2 x 59 floating units and 10 grounded (integ2), and the cmfb's eleven units (one across its sense
 * resistor, ten to its compensation node, a virtual ground for the differential signal)
-let cmim = (2 * 64 + 11) * cunit
+let cmim = (2 * 59 + 10 + 11) * cunit
 * parasitic = C_eff - the MIM a side: device and wire capacitance, which does not follow the MIM's
 * corner (R4)
 let cpar_pct = (ceff - cmim) / cmim * 100

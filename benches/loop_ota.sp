@@ -1,19 +1,22 @@
 loop_ota: Gm, A0, offset, output range, preset and supply current
 .param vcm=0.95 vpre=1.2 vset=1.2
+* bias: 10 uA into each OTA, as the bias block gives it
 * x1 on a supply of its own: its current
 vdd1 vdd1 0 {vdd}
 vdd vdd 0 {vdd}
-ib1 vdd1 ib1 5u
-ib2 vdd ib2 5u
-ib3 vdd ib3 5u
+ib1 vdd1 ib1 10u
+ib2 vdd ib2 10u
+ib3 vdd ib3 10u
 vcm cm 0 {vcm}
 vpre vp 0 {vpre}
 * x1, x2 integrate: ion = irel = 1
 von on 0 {vdd}
 * x1: open output; its DC point is set through a 1e9 s lowpass so out = vset while AC sees the open loop
+* (the servo's input clamped to +-0.5 V: unclamped, at ff_cold with the 10 uA bias the operating point
+* landed on a false solution with 12.8 mA in the OTA; clamped, on 18.9 uA: notes/loop_ota-double-bias.md)
 rlp out1 lp 1e9
 clp lp 0 1
-ef inp0 cm vol='vset-v(lp)'
+ef inp0 cm vol='max(-0.5, min(0.5, vset-v(lp)))'
 vac inp inp0 dc 0 ac 1
 vn inn cm 0
 x1 vdd1 0 inp inn out1 ib1 on on vp loop_ota

@@ -12,15 +12,15 @@ xr0d r0d vss vss sky130_fd_pr__res_high_po_0p69 l=2
 * 2 kOhm of poly between pin and diode (l=1 at 0.35 um)
 xri iref vbn vss sky130_fd_pr__res_high_po_0p35 l=1
 * ---- every other current: sink units on vbn (each W=20 L=4 over the same four resistors, 10 uA)
-* pb: pMOS mirror master, 10 uA into a W=4 L=2 diode (long for matching of the 5 uA outputs)
+* pb: pMOS mirror master, 10 uA into a W=4 L=2 diode (long for matching of its 10 and 5 uA outputs)
 xn1 pb vbn r1a vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xr1a r1a r1b vss sky130_fd_pr__res_high_po_0p69 l=2
 xr1b r1b r1c vss sky130_fd_pr__res_high_po_0p69 l=2
 xr1c r1c r1d vss sky130_fd_pr__res_high_po_0p69 l=2
 xr1d r1d vss vss sky130_fd_pr__res_high_po_0p69 l=2
 xp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 5 uA each to the loop OTA and the window comparator
-xp2 ib_ota pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 uA to the loop OTA (its Gm sets the fine loop's gain a chop period, R33), 5 uA to the window comparator
+xp2 ib_ota pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp3 ib_wc pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- vbp: the loads' gate level at their current (the cmfb drives vcmfb near it), from a copy of
 * a load unit's device at a third of its current (pfet W=30 L=4 over one res_high_po_0p69 l=8,

@@ -12,9 +12,16 @@ xgt vss on op op on vtune vtc0 vtc1 vtc2 vtc3 vbn gm_half
 xl vdd vss op on vcmfb vbpc gm_load n=7
 * cmfb: 20 uA
 xcm vdd vss op on vcm vcmfb vbn cmfb
-* integrating MIM, floating (a side: twice the units, plus the cmfb's eleven units and the devices):
+* integrating MIM, floating (a side: twice the units, the ten grounded units below, the cmfb's eleven
+* units and the devices):
 * the design equations' C_k (model/ladder_design.py) less what the node already holds
-xc op on sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=88 mult=88
+xc op on sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=83 mult=83
+* 10 units (2 pF) from each side to vss, bought with 5 floating units (the same C a side to a
+* differential signal): without them the node's common mode held only device capacitance, and the
+* ladder's couplings, which invert the differential signal but not the common mode, closed a
+* common-mode loop that oscillated at 21.8 MHz at ss_hot (notes/ladder-cm-oscillation.md, R34)
+xcgp op vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
+xcgn on vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 * wire-load estimate (the node is not drawn): 80 fF per side (the output pins too)
 cw1 op vss 80f
 cw2 on vss 80f

@@ -2,39 +2,40 @@
 .subckt loop_ota vdd vss inp inn out ib ion irel vpreset
 
 * --- bias from ib: nfet_01v8 2/4 units; ratios are whole units (m= is fine off the signal path)
-* ib: 5 uA sourced in by the bias block; budget <= 30 uA with ib, 9.5 used (R1)
+* ib: 10 uA sourced in by the bias block (Gm doubled for the fine loop's gain a chop period, R33:
+* notes/loop_ota-double-bias.md); budget <= 30 uA with ib, 18.9 used (loop_ota bench, tt)
 xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 4 units: the 5 uA diode, Vgs 0.69 V
+* 4 units: the 10 uA diode
 xmt t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1 unit: tail 1.25 uA, 0.62 uA a side; at 0.42..0.50 V it keeps 3 vdsat of room at vcm 0.85..1.05
+* 1 unit: tail 2.5 uA, 1.25 uA a side, with room to spare at vcm 0.85..1.05
 xmb1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1 unit: 1.25 uA into the fold-source reference
+* 1 unit: 2.5 uA into the fold-source reference
 xmb2 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* L=10: about 0.55 uA into the pMOS cascode-bias diode (value not critical)
+* L=10: about 1.1 uA into the pMOS cascode-bias diode (value not critical)
 xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* the fold sources' own device as reference: 1.25 uA each side
+* the fold sources' own device as reference: 2.5 uA each side
 xmpcb vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * W/L=1/4: Vsg 0.15 V above the cascodes', so the fold sources keep 0.11..0.17 V over corners
 xmpn vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* two fingers of the fold source: 0.31 uA into the nMOS cascode-bias diode
+* two fingers of the fold source: 0.62 uA into the nMOS cascode-bias diode
 xmnb vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * W/L=1/38: vbnc 0.88 V, 0.26 V across the mirror devices (vdsat 0.14)
 
 * --- input pair: nfet_01v8_lvt in weak inversion; Gm = gm of one device
 * no feedback capacitor: a gm-C integrator of the master's plate samples' difference on the loop's hold
 * capacitor (8.2 pF in hound_ladder; the loop_ota bench loads it with 20 pF);
-* out rises when v(inp) > v(inn); Gm 10-30 uS (14..17), systematic offset <= 1 mV (R1)
+* out rises when v(inp) > v(inn); Gm 29 uS at tt, 32 at ff_cold (loop_ota bench), systematic offset <= 1 mV (R1)
 xm1 f1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm2 f2 inn t vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* W=40 L=4: gm/Id 26 at 0.62 uA, Gm 15 uS; 160 um2 each: 0.6 mV of the 0.7 mV random offset (1 sigma)
+* W=40 L=4: weak inversion at 1.25 uA, Gm 29 uS; 160 um2 each: 0.6 mV of the 0.7 mV random offset (1 sigma)
 
 * --- fold sources and cascodes (pfet_01v8)
 xmp1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xmp2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* W=64 L=8: 1.17 uA = 0.62 pair + 0.55 branch, gm/Id 16 so saturated at 0.15 V; 512 um2 for matching
+* W=64 L=8: 2.35 uA = 1.25 pair + 1.1 branch; 512 um2 for matching
 xmpc1 a vbpc f1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpc2 out vbpc f2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* W=8 L=1: 0.55 uA in weak inversion (gm 9.6 uS, 25 x the fold's gds); saturated near 0.1 V
+* W=8 L=1: 1.1 uA in weak inversion (gm about 19 uS, well above the fold's gds); saturated near 0.1 V
 
 * --- wide-swing nMOS cascode mirror, diode side at a; out range 0.6 V .. VDD-0.2 V (R1)
 xmnc1 a vbnc n1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -31,3 +31,146 @@ driver inverts, so the all-zero output is the middle code: notes/lock-start-code
 transient, forces it, and checks at the operating point both vtune (hold_err_mv) and every finger
 line against vtune or 0 as its bit says (finger_err_mv).  Both are rows of the project's
 configuration (hold_vtune, hold_fingers).
+
+Review table: the fourth round (R28 to R42)
+============================================
+
+The design review's findings R28 to R42 (the reworked loop read and probed, and the revision read
+again), each with its failing case, the fix, the test or run that shows it, the figure that run
+gave, and its status.  "Run of 9a09a9f" is a full ``signoff run signoff/hound-ladder.toml`` of
+commit 9a09a9f in a work tree (SIGNOFF FAIL: its failing rows are the ones on signoff/pending);
+"dev" is ``signoff sim`` of one bench or a deck run by hand, named in the note cited.  A status
+"open" is also on signoff/pending.  R1 to R13, R19 to R23 and R27 are in docs/review.md; R14 to R18
+and R24 to R26 have no table entry yet (signoff/pending: review_table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 20 18 8
+
+   * - finding
+     - failing case
+     - fix
+     - test or run
+     - figure
+     - status
+   * - R28 sinks set the noise, mostly flicker
+     - node 2 at tt: four W=8 L=1 sinks 93 % of the output noise power; 859 uVrms, DR 43.7 to
+       55.3 dB
+     - sinks and loads L = 4 um, sinks over res_high_po (a half cell's unit about 1.5 kOhm),
+       loads' fixed device over 1.4 kOhm; G raised to 200 uS (half cell 100 uS) at 40 uA a side;
+       the budget by calculation (model/budget.py, in the datasheet)
+     - dr bench: noise by device class at every corner (rows noise_sinks_loads, dynamic_range)
+     - run of 9a09a9f: 165 uVrms tt, 131 ss_cold, 175 ff_cold; DR 65.2 / 65.7 / 63.9 dB; sinks
+       and loads 73.7 % (tt) and 70.7 % (ss_cold) of the noise power; ss_hot gave no figure
+       (the ladder oscillated, R34)
+     - DR met at three corners; the share open (pending: noise_sinks_loads)
+   * - R29 vcm a fraction of VDD
+     - vcm 0.855 V at 1.62 V; sinks 40 mV into triode at the 0.5 Vppd peaks; IM3 -37 / -34 dBc
+       at ss_hot / ss_cold
+     - vcm midway between a bottom replica (pair Vgs over 8 kOhm) and a top replica (vbpc plus an
+       lvt follower's Vsg); vbpc from the top replica; the n-cascodes dropped
+       (notes/bias-replica-margins.md)
+     - ac bench: smallest saturation margin at the held point; im3 bench: at the 0.5 Vppd peaks
+       (row sat_margin_peak); integ bench: vcm and node 2's margins
+     - run of 9a09a9f: held-point margin 85 / 98 / 118 / 74 mV (tt, ss_hot, ss_cold, ff_cold);
+       at the peaks 83 / -244 / 75 / 73 mV; IM3 -48.9 / -30.8 / -46.3 / -46.6 dBc; node 2's
+       load cascode at vcm -23 mV at ss_hot (integ bench), where the top replica reads the
+       cascodes' edge high; after the grounded MIM units of R34, dev at ss_hot: IM3 -42.0 dBc,
+       peaks 49.6 mV
+     - met in dev runs at tt and ss_hot (rows im3, sat_margin_peak off the pending list); the
+       next sign-off shows every corner
+   * - R30 the triode's channel leads
+     - gm_half's 22 um of triode: node 2 leads 1.98 deg at 2 MHz at tt; edge 1.45 MHz
+     - effective triode length 5 um (fine L = 5, coarse fingers L = 5; gm_in L = 6.7); C_k from
+       the design equations (model/ladder_design.py)
+     - integ bench: each node's phase at 2 MHz (row integ_phase); band edge, ripple
+     - run of 9a09a9f: worst node -0.23 / +0.44 / -0.04 / -0.21 deg; edge 1.990 / 1.963 / 2.118 /
+       1.944 MHz; ripple 0.69 / 0.80 / 0.83 / 0.66 dB
+     - phase closed; the edge open at ss_cold (pending: band_edge)
+   * - R31 G follows the common mode; cmfb offset
+     - cmfb pair W=4 L=1, about 7 mV at 3 sigma; 30 samples 1.09 to 1.67 MHz
+     - cmfb pair W=200 L=4 (800 um2) in a current-mirror amplifier, lvt mirrors, tail saturated at
+       ss_cold (notes/cmfb-headroom.md, notes/cmfb-offset.md)
+     - cmfb bench: 30 mismatch samples (row cmfb_offset); ac bench's 30 samples (row
+       band_edge_mismatch)
+     - run of 9a09a9f: cmfb offset 3 sigma -1.38 / +1.07 mV; band edge over 30 samples 1.953 to
+       2.077 MHz, none outside
+     - band_edge_mismatch closed; the offset open (pending: cmfb_offset)
+   * - R32 the search ends low
+     - codes 1 to 4 low; 35 mV of drift in the hold; no reset between trials
+     - not built (issue 12 step 3: a real hold, resets between trials, a latched comparator)
+     - lock bench: code and distance from vpreset in finger steps (not printed yet)
+     - run of 9a09a9f: held codes 7 / 15 / 8 / 2; gm_pair bench's code at vpreset 7 / 15 / 6 / 2
+     - open (pending: loop_rework)
+   * - R33 the fine loop's gain is low
+     - k = 0.1 to 0.56 a chop period; lock 24.5 us at tt
+     - loop OTA bias 10 uA (Gm 29 uS at tt, 15 before; notes/loop_ota-double-bias.md); buffered
+       finger lines and an explicit MIM on vtune not built
+     - lock bench (rows lock_time, lock_time_tt)
+     - run of 9a09a9f (5 uA): 33.5 / 40 / 40 / 32.5 us; dev with 10 uA: 21.5 us tt, 32.5 ff_cold
+     - open (pending: lock_time, loop_rework)
+   * - R34 the filter oscillates at ss_hot
+     - 58 MHz in the held IM3 run at ss_hot; vtune 85 to 89 mVpp
+     - after the cell rework the ladder's common mode oscillated at 21.8 MHz (ss_hot, and at
+       27.5 MHz in the lock run at ss_cold): 10 grounded MIM units a side on every node, paid for
+       with 5 floating units (notes/ladder-cm-oscillation.md)
+     - im3 bench: largest component above 10 MHz (row hf_spur); lock bench's ripple; the
+       stability bench is not built
+     - run of 9a09a9f (before the fix): hf spur -123.7 / -35.2 / -123.4 / -120.1 dBc; lock ripple
+       2.9 / 84.9 / 78.5 / 2.9 mVpp; dev after it: -122.3 dBc at ss_hot and -127.5 at tt (im3
+       bench), lock ripple 2.4 mVpp at ss_hot and 1.15 at ss_cold (lock bench)
+     - met in dev runs (row hf_spur off the pending list); the stability bench open (pending:
+       stability_bench)
+   * - R35 every finger step kicks vtune
+     - a finger line at 0 V joins vtune: 0.11 to 0.25 V dips
+     - not built (buffered, precharged finger lines)
+     - coarse-tracking bench (not built)
+     - none
+     - open (pending: loop_rework, coarse_tracking)
+   * - R36 the chopper fails at ss_cold
+     - standard-Vt nMOS in the chopper; output chopper breaks 60 uA
+     - chopper nMOS lvt; the master's output chopper make-before-break
+     - master bench (rows master_chop, master_balance)
+     - run of 9a09a9f: chop effect 0.23 / 2.00 / 1.31 / -0.61 %; balance 4.75 / 2.69 / 1.72 /
+       4.39 %; tracking -0.07 / 0.08 / 0.23 / 0.38 % (met)
+     - tracking closed; balance and chop open (pending: master_balance, master_chop)
+   * - R37 the master bench's code rule
+     - the bench forced the ladder's code and ramped 0.9 to 1.6 V
+     - the bench takes its code by the master's own sign and ramps around vpreset (vpreset - 0.3
+       to vpreset + 0.35 V)
+     - master bench at every corner
+     - run of 9a09a9f: a balance bracketed at every corner (figures above)
+     - closed for the bench; the master's accuracy open (R36)
+   * - R38 resistor drops on sinks and loads do not fit 1.62 V
+     - 1.74 to 1.80 V of stack at 0.5 Vppd
+     - loads' drop near 0.05 V (fixed device) and the controlled device on the same vcmfb
+       (notes/ladder-cm-latch.md); sinks about 0.06 V; vcm between the replicas
+     - row sat_margin_peak; the budget beside the dr bench (datasheet's design section)
+     - as R29
+     - as R29
+   * - R39 node 1's input cells
+     - gm_in at 0.9 V cannot take degenerated sinks; G_in about 20 % high
+     - gm_in on bare W=160 L=4 sinks from a local bare replica (notes/gm_in-bare-sinks.md),
+       triodes L = 6.7 for the DC gain
+     - dr bench: noise of gm_in apart; ac bench: DC gain
+     - run of 9a09a9f: gm_in 56.7 of 165 uVrms at tt; DC gain -0.12 / -0.90 / +0.18 / +0.53 dB
+     - closed
+   * - R40 a shorter triode raises the fine loop's gain
+     - vtune's capacitance falls with the triode
+     - not built (explicit MIM on vtune, Gm sized against it)
+     - lock bench's ripple; stability bench (not built)
+     - lock ripple 2.9 mVpp at tt and ff_cold (run of 9a09a9f)
+     - open (pending: loop_rework)
+   * - R41 a background code step is a band-edge step
+     - binary carries; no ramp; no hysteresis rule
+     - not built (thermometer tracking, 100 us ramps)
+     - coarse-tracking bench (not built)
+     - none
+     - open (pending: coarse_tracking)
+   * - R42 the power does not pay for the noise plan
+     - 1.4 x admittance at 60 uA a side per 100 uS: about 7 mW
+     - 40 uA a side per 100 uS half cell; every block a line (model/budget.py)
+     - power bench at tt; gm_pair HD3 at every corner
+     - run of 9a09a9f: 4.53 mW at tt; HD3 -49.5 / -49.5 / -46.3 / -48.4 dB at 0.275 V peak
+       (notes/gm_pair-hd3.md: three attempts)
+     - power closed; HD3 open (pending: gm_pair_hd3)

@@ -63,7 +63,7 @@ POWER_LINES = [
     ('cmfb: 5 nodes and the master\'s two', 7 * 20e-6),
     ('master: replica half cell and references', HALF_CELL_I + 80e-6),
     ('bias: replicas, mirrors, strings, vpreset and its replica', 0.155e-3),
-    ('loop OTA, window comparator', 0.030e-3 + 0.020e-3),
+    ('loop OTA (10 uA bias), window comparator (loop_ota, wincomp benches)', 0.019e-3 + 0.015e-3),
     ('clkgen, tune_ctrl, finger lines (first cut, measured)', 0.10e-3),
 ]
 

@@ -8,12 +8,16 @@ its tuning voltage drives the triode degeneration of every transconductor, so th
 f_clk times a ratio of MIM capacitors.  Fully differential throughout; tuning never interrupts the
 signal path.
 
-Status: on transistors (schematics, no layout), the tuning loop reworked.  Not signed off: the
-sign-off ends in SIGNOFF OPEN, with every miss on signoff/pending with its figure and reason.  The
-tuning master now balances within 1 % of f_clk C_sc at tt (plate samples against a replica that
-holds the same references); the ladder's capacitors are still the first cut's, trimmed against the
-old master, so the band edge at tt has moved off 2 MHz until they are predistorted for the new
-cells; the ss corners and dynamic range wait on the transconductor's headroom (docs/review.md).
+Status: on transistors (schematics, no layout); the transconductor cell, its bias and the cmfb
+reworked (review findings R28 to R31, R34, R38, R39, R42: doc/design_review.rst); the tuning loop's
+rework (R32, R33, R35, R40, R41) not built.  Not signed off: the sign-off ends in SIGNOFF OPEN, with
+every miss on signoff/pending with its figure and reason.  In the full sign-off run of 9a09a9f the
+band edge is 1.944 to 2.118 MHz over the four corners and 1.953 to 2.077 MHz over the 30 mismatch
+samples, the ripple 0.66 to 0.83 dB, DR 63.9 to 65.7 dB where the ladder was stable, power 4.53 mW
+at tt; at ss_hot the ladder's common mode oscillated at 21.8 MHz (IM3 -30.8 dBc there), which 2 pF
+of grounded MIM a side on every node stops in a dev run (notes/ladder-cm-oscillation.md); the lock
+(33.5 us at tt), the master's balance (+1.7 to +4.7 %), gm_pair's HD3, node A0, the cmfb offset and
+the noise share of sinks and loads are open.
 
 ## Block diagram
 
@@ -62,29 +66,31 @@ The table is written from the sign-off's report by docs/make_datasheet.py (a gen
 not edit by hand); the datasheet (docs/datasheet.md) has every figure with its source.
 
 <!-- results:begin -->
-From the sign-off run of 2026-12-23 04:02 on commit f2d9fbf (verdict FAIL), transistor-level schematics:
+From the sign-off run of 2026-12-23 11:25 on commit 9a09a9f (verdict FAIL), transistor-level schematics:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (30, tt) | status |
 |---|---|---|---|---|---|---|---|
-| band edge (end of the ripple band) (MHz) | 1.9 to 2.1 | 1.45 | 1.288 | 2.276 | 1.493 |  | fail |
-| band edge, 30 mismatch samples at tt (MHz) | 1.9 to 2.1 |  |  |  |  | 1.087 to 1.672 | fail |
-| passband ripple (dB) | at most 1.0 | 0.4498 | 0.5112 | 0.9149 | 0.7402 |  | pass |
-| attenuation at 6 MHz (dB) | at least 55 | 52.97 | 55.02 | 53.43 | 68.67 |  | fail |
-| attenuation at 6 MHz (stretch) (dB) | at least 60 | 52.97 | 55.02 | 53.43 | 68.67 |  | missed (stretch, not gated) |
-| two-tone IM3 at 0.5 Vppd (dBc) | at most -40 | -63.45 | -37.31 | -33.77 | -47.25 |  | fail |
-| two-tone IM3 at 1 Vppd (stretch) (dBc) | at most -40 | -43.3 | -29.05 | -21.83 | -27.49 |  | missed (stretch, not gated) |
-| dynamic range, 10 kHz to 2 MHz (dB) | at least 60 | 55.27 | 46.32 | 43.74 | 44.75 |  | fail |
-| lock time from enable (us) | at most 20 | 24.51 | 40 | 33.51 | 40 |  | fail |
-| power (tt, 1.8 V, 27 C) (mW) | at most 5.5 | 3.909 |  |  |  |  | pass |
-| model against transistors, band edge (%) | at most 3 | 8.787 | 4.735 | 0.2333 | 44.34 |  | fail |
+| band edge (end of the ripple band) (MHz) | 1.9 to 2.1 | 1.99 | 1.963 | 2.118 | 1.944 |  | fail |
+| band edge, 30 mismatch samples at tt (MHz) | 1.9 to 2.1 |  |  |  |  | 1.953 to 2.077 | pass |
+| passband ripple (dB) | at most 1.0 | 0.6891 | 0.8022 | 0.8344 | 0.6619 |  | pass |
+| attenuation at 6 MHz (dB) | at least 55 | 60.37 | 61.17 | 58.29 | 60.43 |  | pass |
+| attenuation at 6 MHz (stretch) (dB) | at least 60 | 60.37 | 61.17 | 58.29 | 60.43 |  | missed (stretch, not gated) |
+| two-tone IM3 at 0.5 Vppd (dBc) | at most -40 | -48.91 | -30.81 | -46.33 | -46.63 |  | fail |
+| two-tone IM3 at 1 Vppd (stretch) (dBc) | at most -40 | -37.86 | -22.73 | -34.33 | -36.93 |  | missed (stretch, not gated) |
+| dynamic range, 10 kHz to 2 MHz (dB) | at least 60 |  |  |  |  |  | error |
+| lock time from enable (us) | at most 20 | 33.51 | 40 | 40 | 32.51 |  | fail |
+| power (tt, 1.8 V, 27 C) (mW) | at most 5.5 | 4.527 |  |  |  |  | pass |
+| model against transistors, band edge (%) | at most 3 |  |  |  |  |  | error |
 <!-- results:end -->
 
-That run is CI's script on a clean clone: 38 minutes on 8 cores (sign-off 2220 s).  Its verdict
-FAIL came from the pending list alone: it still held the ripple row, which that run met at every
-corner; with the row removed the same figures leave every failing item on signoff/pending.  At tt
-the master balances within 0.2 % of f_clk C_sc and power is 3.91 mW; the band edge at tt (1.45 MHz)
-waits on the ladder's capacitors (notes/ladder-predistortion.md) and the lock (24.5 us) on the fine
-loop's rate (notes/preset-buffer.md).  docs/datasheet.md has every figure and its run.
+That run is a full `signoff run` of commit 9a09a9f in a work tree (112 minutes on 7 cores here), not
+CI on a clean clone.  Its verdict FAIL came from its pending list, which was the earlier one; its
+figures are the ones on signoff/pending now.  The tree after it adds 2 pF of grounded MIM a side on
+every node, which stopped the 21.8 MHz common-mode oscillation behind its ss_hot figures (dev runs:
+IM3 -42.0 dBc and the largest component above 10 MHz -122 dBc at ss_hot, edges 2.001 / 2.003 /
+2.109 / 1.946 MHz at tt / ss_hot / ss_cold / ff_cold), and the loop OTA at 10 uA (lock 21.5 us at
+tt, 13.5 at ss_cold, 32.5 at ss_hot and ff_cold, dev).  The next clean-clone CI run replaces this
+table.  docs/datasheet.md has every figure of the run above with its bench.
 
 ## Commands
 
@@ -113,9 +119,9 @@ While designing, one bench at one corner: `signoff sim signoff/hound-ladder.toml
 | cells/ | one SPICE subcircuit a file; leaves (listed in the sign-off's library) and levels (integ1..5, ladder, master, tune_ctrl_cosim, hound_ladder) |
 | rtl/ | tune_ctrl.sv, built by the Makefile for ngspice's d_cosim (its bench: tests/tune_ctrl_tb.sv) |
 | benches/ | plain ngspice decks (fixture.inc and hold.inc: the specification's bench and its lock-and-hold), post.py (band-edge rule, FFT, swing search, lock time) |
-| model/ | ladder synthesis (ladder_design.py), the state-space model with its bench, the capacitors' predistortion on the model (predistort.py) |
+| model/ | ladder synthesis (ladder_design.py), the headroom, noise, power and DR budget by calculation (budget.py), the state-space model with its bench, the capacitors' predistortion on the model (predistort.py, the first cut's) |
 | signoff/ | the sign-off configuration, the locked limits, the pending list |
 | docs/ | datasheet, review table (R1 to R13, R19 to R23, R27), plots |
-| doc/ | the second review's cases and what became of them |
+| doc/ | the second review's cases and what became of them; the review table of R28 to R42 |
 | notes/ | one note per design failure met: seen, cause, fix, run |
 | tests/ | pytest cases of the measurement and model code; the logic's Icarus bench; faults/, the planted faults' patches; run.sh, the test command |

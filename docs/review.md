@@ -3,11 +3,11 @@
 Each finding of the design review (its failing case, in the plan) with the test or run that must
 show it closed, the figure that run gave, and its status.  "tt" figures come from `signoff sim
 signoff/hound-ladder.toml BENCH --corner tt` and the sign-off run named in the datasheet; a status
-"open" is also on signoff/pending.  The second review's cases are in doc/design_review.rst.
+"open" is also on signoff/pending.  The second review's cases, and the fourth round's findings R28 to R42, are in doc/design_review.rst.
 
 | finding | test or run | figure | status |
 |---|---|---|---|
-| R1 fine range cannot keep the triode in triode at ff_cold | lock bench (vtune and its margins, every corner); gm_pair bench (G and its tuning slope, every corner); triode overdrive at the DR swing at ff_cold not yet printed | CI run of 774391e: locked vtune 1.253 tt, 1.217 ss_hot, 1.224 ss_cold, 1.220 V ff_cold, margin to vdd 0.547, 0.403, 0.396, 0.760 V; gm_pair G 98.5 uS tt (78.3 ss_hot, 140.2 ss_cold, 139.4 ff_cold), 1.98 %/10 mV at tt | open: the overdrive figure at ff_cold is not built (pending: r1_overdrive) |
+| R1 fine range cannot keep the triode in triode at ff_cold | gm_pair bench: the fine triode's overdrive at the +0.275 V peak at the search's code and the balance vtune, every corner (row triode_overdrive) | run of 9a09a9f (doc/design_review.rst): 0.412 tt, 0.401 ss_hot, 0.323 ss_cold, 0.367 V ff_cold, with vpreset from a triode replica (notes/triode-overdrive-preset.md) | closed (row triode_overdrive) |
 | R2 sense resistors halve the integrator gain | integ bench: A0 of node 2 (half cells, the worst) with its sense resistors, every corner (row integ_a0) | CI run of 774391e: 43.1 dB tt, 33.7 ss_hot, 46.5 ss_cold, 45.8 ff_cold (8 MOhm sense, L=1 load cascodes) | open at ss_hot (pending: integ_a0) |
 | R3 node scaling in whole pairs costs power; noise | power bench at tt (row power); dr bench prints noise_uvrms | CI run of 774391e: 3.788 mW at tt (28 half cells, 1.68 mA of pairs); noise 933.5 uVrms at tt against the plan's 220, swing 0.920 Vppd, DR 50.84 dB | power closed; noise open: current-source noise of sinks and loads dominates (pending: dynamic_range) |
 | R4 band-edge budget missed terms at the cap corners | ac bench at every corner and 30 mismatch samples (rows band_edge, band_edge_mismatch); integ bench prints parasitic capacitance (row integ_cpar) | CI run of 774391e: edge 1.976 (tt), 1.183 (ss_hot), 3.353 (ss_cold), 1.822 MHz (ff_cold); 30 mismatch samples 1.456 to 2.129 MHz, 8 outside; node 2 parasitic 3.15 to 3.51 % of its MIM | open: corners and mismatch miss (pending: band_edge, band_edge_mismatch) |
@@ -22,7 +22,7 @@ signoff/hound-ladder.toml BENCH --corner tt` and the sign-off run named in the d
 | R13 the lock bench did not start at rest | tune_ctrl's reset state is its all-zero output (row tune_ctrl_off); lock bench drift over the microsecond before en | CI run of f2d9fbf: outputs 0 while en is low at every corner; drift -0.008 mV at tt | closed at tt; the corners' drift is in the datasheet |
 | R19 sampling X missed the capacitor's charge | master bench: the plates sampled, the replica's gates holding the plates' references (notes/master-plate-settling.md, notes/master-reference-dip.md) | see R11 | open with R11 |
 | R20 chop edges between X+ and X- | master bench: chop effect; clkgen: the edges inside phs | see R6 | open with R6 |
-| R21 triode overdrive at the DR swing | four coarse fingers (1:2:4:8, fine device 4.25 units, L = 11.1 um); the overdrive figure not yet printed | gm_pair bench, CI run of f2d9fbf: see the datasheet; notes/gm_pair-four-fingers.md | open (pending: r1_overdrive) |
+| R21 triode overdrive at the DR swing | four coarse fingers (1:2:4:8), fine device L = 5 um; gm_pair bench prints the overdrive (row triode_overdrive) | see R1 | closed |
 | R22 coarse search and fine loop cannot start on one edge | tune_ctrl's four-bit search with vtune at vpreset and the integrator reset, one decision a chop period, then the fine loop (rows tune_ctrl_search, tune_ctrl_code_hi, tune_ctrl_code_lo; the logic's Icarus bench in CI; planted fault tune_ctrl_keep_sign caught) | CI run of f2d9fbf: 104 clocks to the fine loop, codes 15 and 0 with cmp held high and low; lock at tt ends at code 7 | the logic closed; the lock open (pending: lock_time) |
 | R23 a common mode per node breaks the tracking | the master's references centred on vcm by their own cmfb (notes/master-reference-cm.md); the gm_pair bench feeds its cells at vcm | tracking error (row master_tracking), CI run of f2d9fbf: -0.49 % tt | closed at tt |
 | R27 the loop sets a chord, the ladder runs on the slope | master bench: tracking error, a ladder cell's small-signal G against its chord at the held reference difference (row master_tracking) | CI run of f2d9fbf: -0.49 % tt, -2.08 % ss_hot, -2.59 % ss_cold, -1.14 % ff_cold; the first cut's 35 % gap at ss_cold was the references' common mode, not the chord (notes/master-reference-cm.md) | open at the corners where the pair compresses (pending: master_tracking) |

@@ -8,8 +8,11 @@ ff_cold only, an operating point with 12.8 mA in the OTA, Gm 1e-8 uS and 237 mV 
 1.2 V output level; the same deck run by hand without the sign-off's start-up file gave 18.9 uA
 and 32.7 uS: the difference is ngspice's HSPICE-compatibility mode (ngbehavior=hsa), under which
 Newton from the previous level's point lands on a false solution.
-Fix: not taken: ib_ota stays 5 uA, and the lock row stays pending with its figure. The loop's gain
-a chop period is the loop rework's (R33: buffered finger lines, an explicit MIM on vtune and the
-Gm sized against it at every corner), with the bench's start made robust first.
-Run: loop_ota bench at the four corners through signoff sim, and its run.sp by hand with and
-without SPICE_USERINIT_DIR set to the sign-off's start-up file, dev.
+First fix, not taken then: ib_ota stayed 5 uA, and the lock row stayed pending.
+Fix (next session): the bench's servo input clamped to +-0.5 V (`ef ... max(-0.5, min(0.5, ...))`),
+which any real input stays inside; the loop_ota bench then reads at ff_cold Gm 32.2 uS, 18.9 uA,
+offset 0.12 mV, and at tt 28.9 uS, 18.9 uA. ib_ota is now 10 uA (the bias block's xp2 at W = 4).
+The lock bench (dev, tt and ff_cold): lock 21.5 us at tt (33.5 before), code 7, ripple 2.76 mVpp;
+32.5 us at ff_cold, code 2. The lock row still misses: the rest is the loop rework's (R33: buffered
+finger lines, an explicit MIM on vtune and the Gm sized against it at every corner).
+Run: loop_ota and lock benches through signoff sim at tt and ff_cold (--samples 0), dev.
