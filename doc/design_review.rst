@@ -62,8 +62,9 @@ and R24 to R26 have no table entry yet (signoff/pending: review_table).
      - dr bench: noise by device class at every corner (rows noise_sinks_loads, dynamic_range)
      - run of 9a09a9f: 165 uVrms tt, 131 ss_cold, 175 ff_cold; DR 65.2 / 65.7 / 63.9 dB; sinks
        and loads 73.7 % (tt) and 70.7 % (ss_cold) of the noise power; ss_hot gave no figure
-       (the ladder oscillated, R34)
-     - DR met at three corners; the share open (pending: noise_sinks_loads)
+       (the ladder oscillated, R34); dev after the R34 fix: DR 64.9 dB at ss_hot, sinks and loads
+       67.9 %
+     - DR met at every corner (dev at ss_hot); the share open (pending: noise_sinks_loads)
    * - R29 vcm a fraction of VDD
      - vcm 0.855 V at 1.62 V; sinks 40 mV into triode at the 0.5 Vppd peaks; IM3 -37 / -34 dBc
        at ss_hot / ss_cold

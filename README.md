@@ -13,7 +13,8 @@ reworked (review findings R28 to R31, R34, R38, R39, R42: doc/design_review.rst)
 rework (R32, R33, R35, R40, R41) not built.  Not signed off: the sign-off ends in SIGNOFF OPEN, with
 every miss on signoff/pending with its figure and reason.  In the full sign-off run of 9a09a9f the
 band edge is 1.944 to 2.118 MHz over the four corners and 1.953 to 2.077 MHz over the 30 mismatch
-samples, the ripple 0.66 to 0.83 dB, DR 63.9 to 65.7 dB where the ladder was stable, power 4.53 mW
+samples, the ripple 0.66 to 0.83 dB, DR 63.9 to 65.7 dB where the ladder was stable (64.9 dB at ss_hot
+after the fix below, dev), power 4.53 mW
 at tt; at ss_hot the ladder's common mode oscillated at 21.8 MHz (IM3 -30.8 dBc there), which 2 pF
 of grounded MIM a side on every node stops in a dev run (notes/ladder-cm-oscillation.md); the lock
 (33.5 us at tt), the master's balance (+1.7 to +4.7 %), gm_pair's HD3, node A0, the cmfb offset and
