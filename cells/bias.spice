@@ -19,7 +19,7 @@ xr1b r1b r1c vss sky130_fd_pr__res_high_po_0p69 l=2
 xr1c r1c r1d vss sky130_fd_pr__res_high_po_0p69 l=2
 xr1d r1d vss vss sky130_fd_pr__res_high_po_0p69 l=2
 xp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 uA to the loop OTA (its Gm sets the fine loop's gain a chop period, R33), 5 uA to the window comparator
+* 10 uA to the loop OTA (its Gm sets the fine loop's gain a chop period), 5 uA to the window comparator
 xp2 ib_ota pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp3 ib_wc pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- vbp: the loads' gate level at their current (the cmfb drives vcmfb near it), from a copy of

@@ -15,10 +15,7 @@ xcm vdd vss op on vcm vcmfb vbn cmfb
 * units and the devices):
 * the design equations' C_k (model/ladder_design.py) less what the node already holds
 xc op on sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=59 mult=59
-* 10 units (2 pF) from each side to vss, bought with 5 floating units (the same C a side to a
-* differential signal): without them the node's common mode held only device capacitance, and the
-* ladder's couplings, which invert the differential signal but not the common mode, closed a
-* common-mode loop that oscillated at 21.8 MHz at ss_hot (notes/ladder-cm-oscillation.md, R34)
+* 2 pF a side to vss for 5 floating units: holds the common mode above the cmfb's band (notes/ladder-cm-oscillation.md)
 xcgp op vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xcgn on vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 * wire-load estimate (the node is not drawn): 40 fF per side

@@ -2,7 +2,7 @@
 .subckt loop_ota vdd vss inp inn out ib ion irel vpreset
 
 * --- bias from ib: nfet_01v8 2/4 units; ratios are whole units (m= is fine off the signal path)
-* ib: 10 uA sourced in by the bias block (Gm doubled for the fine loop's gain a chop period, R33:
+* ib: 10 uA sourced in by the bias block (Gm sets the fine loop's gain a chop period:
 * notes/loop_ota-double-bias.md); budget <= 30 uA with ib, 18.9 used (loop_ota bench, tt)
 xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4 units: the 10 uA diode

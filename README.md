@@ -16,8 +16,9 @@ band edge is 1.944 to 2.118 MHz over the four corners and 1.953 to 2.077 MHz ove
 samples, the ripple 0.66 to 0.83 dB, DR 63.9 to 65.7 dB where the ladder was stable (64.9 dB at ss_hot
 after the fix below, dev), power 4.53 mW
 at tt; at ss_hot the ladder's common mode oscillated at 21.8 MHz (IM3 -30.8 dBc there), which 2 pF
-of grounded MIM a side on every node stops in a dev run (notes/ladder-cm-oscillation.md); the lock
-(33.5 us at tt), the master's balance (+1.7 to +4.7 %), gm_pair's HD3, node A0, the cmfb offset and
+of grounded MIM a side on every node stops (notes/ladder-cm-oscillation.md; the results below, from
+the clean-clone CI of 1b5045d, have IM3 and DR met at every corner); the lock
+(21.5 us at tt in that CI run), the master's balance (+1.7 to +4.7 %), gm_pair's HD3, node A0, the cmfb offset and
 the noise share of sinks and loads are open.
 
 ## Block diagram
@@ -67,31 +68,27 @@ The table is written from the sign-off's report by docs/make_datasheet.py (a gen
 not edit by hand); the datasheet (docs/datasheet.md) has every figure with its source.
 
 <!-- results:begin -->
-From the sign-off run of 2026-12-23 11:25 on commit 9a09a9f (verdict FAIL), transistor-level schematics:
+From the sign-off run of 2026-12-23 14:44 on commit 1b5045d (verdict OPEN), transistor-level schematics:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (30, tt) | status |
 |---|---|---|---|---|---|---|---|
-| band edge (end of the ripple band) (MHz) | 1.9 to 2.1 | 1.99 | 1.963 | 2.118 | 1.944 |  | fail |
-| band edge, 30 mismatch samples at tt (MHz) | 1.9 to 2.1 |  |  |  |  | 1.953 to 2.077 | pass |
-| passband ripple (dB) | at most 1.0 | 0.6891 | 0.8022 | 0.8344 | 0.6619 |  | pass |
-| attenuation at 6 MHz (dB) | at least 55 | 60.37 | 61.17 | 58.29 | 60.43 |  | pass |
-| attenuation at 6 MHz (stretch) (dB) | at least 60 | 60.37 | 61.17 | 58.29 | 60.43 |  | missed (stretch, not gated) |
-| two-tone IM3 at 0.5 Vppd (dBc) | at most -40 | -48.91 | -30.81 | -46.33 | -46.63 |  | fail |
-| two-tone IM3 at 1 Vppd (stretch) (dBc) | at most -40 | -37.86 | -22.73 | -34.33 | -36.93 |  | missed (stretch, not gated) |
-| dynamic range, 10 kHz to 2 MHz (dB) | at least 60 |  |  |  |  |  | error |
-| lock time from enable (us) | at most 20 | 33.51 | 40 | 40 | 32.51 |  | fail |
-| power (tt, 1.8 V, 27 C) (mW) | at most 5.5 | 4.527 |  |  |  |  | pass |
+| band edge (end of the ripple band) (MHz) | 1.9 to 2.1 | 2 | 2.003 | 2.109 | 1.945 |  | fail |
+| band edge, 30 mismatch samples at tt (MHz) | 1.9 to 2.1 |  |  |  |  | 1.962 to 2.089 | pass |
+| passband ripple (dB) | at most 1.0 | 0.6889 | 0.7994 | 0.8345 | 0.6619 |  | pass |
+| attenuation at 6 MHz (dB) | at least 55 | 60.16 | 60.39 | 58.46 | 60.41 |  | pass |
+| attenuation at 6 MHz (stretch) (dB) | at least 60 | 60.16 | 60.39 | 58.46 | 60.41 |  | missed (stretch, not gated) |
+| two-tone IM3 at 0.5 Vppd (dBc) | at most -40 | -48.63 | -42.03 | -46.31 | -46.6 |  | pass |
+| two-tone IM3 at 1 Vppd (stretch) (dBc) | at most -40 | -37.72 | -37.72 | -34.27 | -36.8 |  | missed (stretch, not gated) |
+| dynamic range, 10 kHz to 2 MHz (dB) | at least 60 | 65.19 | 64.92 | 65.64 | 63.87 |  | pass |
+| lock time from enable (us) | at most 20 | 21.51 | 32.51 | 13.51 | 32.51 |  | fail |
+| power (tt, 1.8 V, 27 C) (mW) | at most 5.5 | 4.543 |  |  |  |  | pass |
 | model against transistors, band edge (%) | at most 3 |  |  |  |  |  | error |
 <!-- results:end -->
 
-That run is a full `signoff run` of commit 9a09a9f in a work tree (112 minutes on 7 cores here), not
-CI on a clean clone.  Its verdict FAIL came from its pending list, which was the earlier one; its
-figures are the ones on signoff/pending now.  The tree after it adds 2 pF of grounded MIM a side on
-every node, which stopped the 21.8 MHz common-mode oscillation behind its ss_hot figures (dev runs:
-IM3 -42.0 dBc and the largest component above 10 MHz -122 dBc at ss_hot, edges 2.001 / 2.003 /
-2.109 / 1.946 MHz at tt / ss_hot / ss_cold / ff_cold), and the loop OTA at 10 uA (lock 21.5 us at
-tt, 13.5 at ss_cold, 32.5 at ss_hot and ff_cold, dev).  The next clean-clone CI run replaces this
-table.  docs/datasheet.md has every figure of the run above with its bench.
+That run is CI's script on a clean clone of 1b5045d with an empty HOME: SIGNOFF OPEN, every failing
+item on signoff/pending.  It took about 120 minutes here (sign-off 7132 s): over the project's
+60-minute bound (signoff/pending: r9_signoff_time; notes/signoff-time.md).  docs/datasheet.md has
+every figure of that run with its bench.
 
 ## Commands
 

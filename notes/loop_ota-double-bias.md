@@ -9,10 +9,14 @@ ff_cold only, an operating point with 12.8 mA in the OTA, Gm 1e-8 uS and 237 mV 
 and 32.7 uS: the difference is ngspice's HSPICE-compatibility mode (ngbehavior=hsa), under which
 Newton from the previous level's point lands on a false solution.
 First fix, not taken then: ib_ota stayed 5 uA, and the lock row stayed pending.
-Fix (next session): the bench's servo input clamped to +-0.5 V (`ef ... max(-0.5, min(0.5, ...))`),
+Fix: the bench's servo input clamped to +-0.5 V (`ef ... max(-0.5, min(0.5, ...))`),
 which any real input stays inside; the loop_ota bench then reads at ff_cold Gm 32.2 uS, 18.9 uA,
 offset 0.12 mV, and at tt 28.9 uS, 18.9 uA. ib_ota is now 10 uA (the bias block's xp2 at W = 4).
 The lock bench (dev, tt and ff_cold): lock 21.5 us at tt (33.5 before), code 7, ripple 2.76 mVpp;
 32.5 us at ff_cold, code 2. The lock row still misses: the rest is the loop rework's (R33: buffered
 finger lines, an explicit MIM on vtune and the Gm sized against it at every corner).
 Run: loop_ota and lock benches through signoff sim at tt and ff_cold (--samples 0), dev.
+Still open: with the clamp the bench lands on a false solution at ss_cold instead (10.3 mA in the
+OTA, Gm 7e-9 uS, 396 mV of offset; clean-clone CI of 1b5045d), while the same OTA in the lock bench
+at ss_cold locks in 13.5 us. The bench's start (its sweep of output levels, each op from the last)
+is the first suspect; rows loop_ota_offset and loop_ota_current stay pending with that figure.

@@ -39,3 +39,14 @@ The clean-clone .ci/run of 774391e (this change and the two after it) took 19.4 
 that is the machine: on this one the ac bench at tt took 93 s with two runs at once, 98 s with
 four and 107 to 112 s with eight, against 344 s for the same tree, eight at once, on the machine
 of the survey above.  So CI's own machine can take three times as long as the figures here.
+
+Seen again after the cell rework: the clean-clone .ci/run of 1b5045d took about 120 minutes here,
+the sign-off 7132 s, over the project's 60-minute bound and at CI's 120-minute stop.
+Cause: every held bench (ac, im3, dr, power) and the lock bench run a clocked lock transient of the
+whole circuit: about 24k time points in 23 us at about 5 Newton iterations each, 70 % of it device
+evaluation (ngspice rusage, ac deck at tt, 2 us: 2072 accepted and 432 rejected points, 11766
+iterations, load 52 s of 75 s with eight runs at once); the ac bench runs it 34 times (four
+corners, 30 samples), 9 to 11 minutes each. KLU in place of Sparse 1.3 gave no gain (65 s against
+60 s for the same 2 us).
+Fix: not found yet. The held benches' transients can shorten once the loop locks within 20 us at
+every corner (the loop rework); until then r9_signoff_time stays on signoff/pending.
