@@ -5,11 +5,11 @@ evt vtune 0 vpr2 0 1
 ev vtc3 0 vtune 0 1
 * each node has a bias block of its own, so the two loops share nothing and are probed at once
 ir2 0 ir2 10u
-xb2 vdd 0 ir2 vbn2 vbp2 vbpc2 vcm2 vpr2 vprl2 vwl2 vwh2 ibo2 ibw2 bias
+xb2 vdd 0 ir2 vbn2 vbp2 vbpc2 vcm2 vpr2 vprl2 vwl2 vwh2 ibo2 ibw2 ibf2 bias
 vbo2 ibo2 0 0.8
 vbw2 ibw2 0 0.8
 ir12 0 ir12 10u
-xb12 vdd 0 ir12 vbn12 vbp12 vbpc12 vcm12 vpr12 vprl12 vwl12 vwh12 ibo12 ibw12 bias
+xb12 vdd 0 ir12 vbn12 vbp12 vbpc12 vcm12 vpr12 vprl12 vwl12 vwh12 ibo12 ibw12 ibf12 bias
 vbo12 ibo12 0 0.8
 vbw12 ibw12 0 0.8
 * inputs at a buffered copy of vcm: the string's tap feeds gates only

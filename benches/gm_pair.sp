@@ -2,7 +2,7 @@ gm_pair: G, its tuning slope, HD3, the triode's overdrive, G against input commo
 vdd vdd 0 {vdd}
 * bias from the bias block
 iref 0 iref 10u
-xb vdd 0 iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc bias
+xb vdd 0 iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc ib_fb bias
 vo ib_ota 0 0.8
 vw ib_wc 0 0.8
 * vtune: found below where G = 2 f_clk C_sc (two half cells, as the loop sets them) at the code

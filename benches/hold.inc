@@ -11,7 +11,7 @@ set num_threads=1
 option bypass=0
 optran 0 1 1 50n 20u 0
 save v(vtune) v(xdut.k0) v(xdut.k1) v(xdut.k2) v(xdut.k3) v(vdd) v(xdut.vtc0) v(xdut.vtc1) v(xdut.vtc2)
-+ v(xdut.vtc3) i(vhold)
++ v(xdut.vtc3) v(xdut.vtb) i(vhold)
 * the whole circuit from enable for 22 us (en at 1 us)
 tran 5n 23u
 * vtune: its mean over the last 2 us; the coarse code from tune_ctrl's outputs
@@ -46,17 +46,18 @@ alter vtc3 dc = b3 * vddv
 op
 * hold_err_mv: vtune against the held value
 let hold_err_mv = (v(vtune) - $vth) * 1000
-* finger_err_mv: the worst finger line against vtune or 0, as its code bit says
-let ferr = abs(v(xdut.vtc0) - $c0 * v(vtune))
-let fk = abs(v(xdut.vtc1) - $c1 * v(vtune))
+* finger_err_mv: the worst finger line against its supply vtb (vtune through finger_buf) or 0, as
+* its code bit says
+let ferr = abs(v(xdut.vtc0) - $c0 * v(xdut.vtb))
+let fk = abs(v(xdut.vtc1) - $c1 * v(xdut.vtb))
 if fk gt ferr
   let ferr = fk
 end
-let fk = abs(v(xdut.vtc2) - $c2 * v(vtune))
+let fk = abs(v(xdut.vtc2) - $c2 * v(xdut.vtb))
 if fk gt ferr
   let ferr = fk
 end
-let fk = abs(v(xdut.vtc3) - (1 - $c3) * v(vtune))
+let fk = abs(v(xdut.vtc3) - (1 - $c3) * v(xdut.vtb))
 if fk gt ferr
   let ferr = fk
 end

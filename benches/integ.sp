@@ -6,7 +6,7 @@ integ: every node's DC gain and phase at 2 MHz, node 2's unity-gain frequency an
 .include $ROOT/cells/integ5.spice
 vdd vdd 0 {vdd}
 iref 0 iref 10u
-xb vdd 0 iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc bias
+xb vdd 0 iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc ib_fb bias
 vo ib_ota 0 0.8
 vw ib_wc 0 0.8
 * vtune at vpreset, where the code search leaves it, and the middle code 8 (vtc3 = vtune)

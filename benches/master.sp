@@ -2,7 +2,7 @@ master: balance, tracking and chop errors with vtune forced, at the code the sea
 .include $ROOT/cells/master.spice
 vdd vdd 0 {vdd}
 iref 0 iref 10u
-xb vdd 0 iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc bias
+xb vdd 0 iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc ib_fb bias
 vo ib_ota 0 0.8
 vw ib_wc 0 0.8
 * clkgen phases from a 16 MHz clk; chop at clk/16, changing 0.6 ns after a clk rising edge, as

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 * the tuning master alone, its phases from clkgen on an ideal clock, its loop closed by an ideal
 * integrator
 iref1 0 ir1 10u
-xb1 vdd 0 ir1 vbn1 vbp1 vbpc1 vcm1 vpre1 vprl1 vwl1 vwh1 ibo1 ibw1 bias
+xb1 vdd 0 ir1 vbn1 vbp1 vbpc1 vcm1 vpre1 vprl1 vwl1 vwh1 ibo1 ibw1 ibf1 bias
 vo1 ibo1 0 0.8
 vw1 ibw1 0 0.8
 * ideal 16 MHz clk, and chop at clk/16, changing 0.6 ns after a clk rising edge as tune_ctrl gives
@@ -49,7 +49,7 @@ vtl vtl 0 1.25
 * middle code 8: vtc3 = vtune, vtc0 = vtc1 = vtc2 = 0
 evtc3 vtc3 0 vtl 0 1
 iref2 0 ir2 10u
-xb2 vdd 0 ir2 vbn2 vbp2 vbpc2 vcm2 vpre2 vprl2 vwl2 vwh2 ibo2 ibw2 bias
+xb2 vdd 0 ir2 vbn2 vbp2 vbpc2 vcm2 vpre2 vprl2 vwl2 vwh2 ibo2 ibw2 ibf2 bias
 vo2 ibo2 0 0.8
 vw2 ibw2 0 0.8
 vid vx 0 dc 0 ac 1
@@ -66,7 +66,7 @@ cln outn 0 2p
 * ---------------------------------------------------------------- (3) blocks
 * the blocks at the same vtune and code, for the state-space model (model/hlmodel.py)
 iref3 0 ir3 10u
-xb3 vdd 0 ir3 vbn3 vbp3 vbpc3 vcm3 vpre3 vprl3 vwl3 vwh3 ibo3 ibw3 bias
+xb3 vdd 0 ir3 vbn3 vbp3 vbpc3 vcm3 vpre3 vprl3 vwl3 vwh3 ibo3 ibw3 ibf3 bias
 vo3 ibo3 0 0.8
 vw3 ibw3 0 0.8
 * cmx: an ideal copy of vcm, the common mode of every ladder node (cmfb target)

@@ -1,4 +1,4 @@
-tune_ctrl (d_cosim, Icarus): release, search length, fine-loop chopper and transfer, codes at cmp 1 and 0
+tune_ctrl (d_cosim, Icarus): release, search length, fine-loop chopper and join, codes at cmp 1 and 0
 .model tune_ctrl_dc d_cosim simulation="ivlng" sim_args=["$ROOT/build/tune_ctrl.vvp"] delay=0.3n
 .include $ROOT/cells/tune_ctrl_cosim.spice
 vdd vdd 0 {vdd}
@@ -35,13 +35,14 @@ let rst_release_edges = ups(v(clk)-mid, ten, trel)
 * search_clocks: rising clk edges from the release to track's rise (lead-in and four decisions)
 let ttrack = up(v(track)-mid, trel)
 let search_clocks = ups(v(clk)-mid, trel, ttrack)
-* chop_mhz from its rising edges in the fine loop; xfer_per_chop: transfer pulses between them
+* chop_mhz from its rising edges in the fine loop; xfer_fine_low: xfer's lowest level (over vdd) from 10 ns
+* after track rises to 10 ns before en falls (the integrator stays joined to vtune through the fine loop)
 let tc1 = up(v(chop)-mid, ttrack)
 let tc2 = up(v(chop)-mid, tc1)
 let chop_mhz = 1e-6/(tc2-tc1)
-let xfer_per_chop = ups(v(xfer)-mid, tc1, tc2)
 * the codes at the end of each search's fine loop, from levels averaged over 0.3 us, to the nearest
 let toff = up(mid-v(en), ttrack)
+let xfer_fine_low = vecmin(v(xfer)*win(ttrack+10n, toff-10n) + v(vdd)*(1 - win(ttrack+10n, toff-10n)))/v(vdd)[0]
 let code_cmp1 = floor(code(toff-300n, toff-10n) + 0.5)
 let ten2 = up(v(en)-mid, toff)
 let trel2 = up(v(run)-mid, ten2)
@@ -55,6 +56,6 @@ foreach n run irel ion track xfer chop vtc0 vtc1 vtc2 vtc3
     let off_max_v = m
   end
 end
-print rst_release_edges search_clocks chop_mhz xfer_per_chop code_cmp1 code_cmp0 off_max_v
+print rst_release_edges search_clocks chop_mhz xfer_fine_low code_cmp1 code_cmp0 off_max_v
 .endc
 .end

@@ -1,5 +1,5 @@
 * bias: the cells' gate lines from replicas of their devices at 10 uA, vcm between two replicas
-.subckt bias vdd vss iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc
+.subckt bias vdd vss iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc ib_fb
 * iref: 10 uA into the pin from the bench
 * ---- vbn: every sink's gate (gm_half, gm_pair, gm_in, cmfb tails, master references)
 * the sink unit: nfet W=20 L=4 over four res_high_po_0p69 l=2 in series (about 5.9 kOhm, 0.06 V at
@@ -22,6 +22,8 @@ xp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * 10 uA to the loop OTA (its Gm sets the fine loop's gain a chop period), 5 uA to the window comparator
 xp2 ib_ota pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp3 ib_wc pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 uA to the finger lines' buffer (finger_buf)
+xp5 ib_fb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- vbp: the loads' gate level at their current (the cmfb drives vcmfb near it), from a copy of
 * a load unit's device at a third of its current (pfet W=30 L=4 over one res_high_po_0p69 l=8,
 * 10 uA); node 1's bare sink replica takes 10 uA from another copy on this gate

@@ -1,7 +1,8 @@
-* finger_mux: one coarse finger's gate line, vtc = vtune (en_k = 1) or vss (en_k = 0)
+* finger_mux: one coarse finger's gate line, vtc = vtune (en_k = 1) or vss (en_k = 0); hound_ladder
+* feeds its vtune pin from vtb, the buffered vtune (finger_buf)
 .subckt finger_mux vdd vss vtune en_k en_kb vtc
 * small and slow: it drives only MOS gates and moves only when the code moves
-* pass TG, lvt: vtune sits 0.9 to 1.45 V; at ss, 1.62 V, -40 C the nMOS carries below about
+* pass TG, lvt: vtune sat 0.9 to 1.45 V when sized (1.3 to 1.67 V now); at ss, 1.62 V, -40 C the nMOS carries below about
 * 0.9 V, the pMOS above
 * pass nMOS, 1/0.15 lvt: conducts while vtune is below about vdd - 0.7 V
 xn vtune en_k vtc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

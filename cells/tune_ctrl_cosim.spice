@@ -3,7 +3,15 @@
 * inputs: each pin compared with vdd/2 (the threshold follows the supply), 0.2 ns bridge delay
 bmid mid vss v = 0.5*v(vdd,vss)
 * d_cosim order (Icarus): inputs in declaration order, then outputs, vectors MSB first
-ain [%vd(clk mid) %vd(en mid) %vd(cmp mid) %vd(hi mid) %vd(lo mid)] [dclk den dcmp dhi dlo]
+* cmp, hi and lo reach the logic as 0 while en is low, when the logic ignores them (reset): XSPICE
+* takes the analog operating point again whenever an event node moves after it, and a pseudo-
+* transient's comparators cross the threshold on their way from zero, so with them passed through
+* the whole circuit's operating point alternated without end at ss_cold once gmin stepping failed
+* there (notes/top-op-event-alternation.md)
+bcmpg cmpg vss v = v(cmp,vss)*v(en,vss)/v(vdd,vss)
+bhig  hig  vss v = v(hi,vss)*v(en,vss)/v(vdd,vss)
+blog  log  vss v = v(lo,vss)*v(en,vss)/v(vdd,vss)
+ain [%vd(clk mid) %vd(en mid) %vd(cmpg mid) %vd(hig mid) %vd(log mid)] [dclk den dcmp dhi dlo]
 + tune_ctrl_ab
 * the deck defines the model tune_ctrl_dc (a level, not a leaf); with Icarus for the logic's own bench:
 *   .model tune_ctrl_dc d_cosim simulation="ivlng" sim_args=["$ROOT/build/tune_ctrl.vvp"] ...

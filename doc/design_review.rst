@@ -105,11 +105,15 @@ and R24 to R26 have no table entry yet (signoff/pending: review_table).
      - open (pending: loop_rework)
    * - R33 the fine loop's gain is low
      - k = 0.1 to 0.56 a chop period; lock 24.5 us at tt
-     - loop OTA bias 10 uA (Gm 29 uS at tt, 15 before; notes/loop_ota-double-bias.md); buffered
-       finger lines and an explicit MIM on vtune not built
-     - lock bench (rows lock_time, lock_time_tt)
-     - run of 9a09a9f (5 uA): 33.5 / 40 / 40 / 32.5 us; dev with 10 uA: 21.5 us tt, 32.5 ff_cold
-     - open (pending: lock_time, loop_rework)
+     - loop OTA bias 10 uA (Gm 29 uS at tt; notes/loop_ota-double-bias.md); the finger lines from a
+       unity buffer off vtune (cells/finger_buf.spice), so vtune's load no longer moves with the
+       code; the integrator joined to vtune through the whole fine loop (notes/xfer-injection.md)
+     - lock bench (rows lock_time, lock_time_tt); finger_buf bench (rows finger_buf_*)
+     - dev, lock bench: 10.3 / 13.3 / 9.7 / 8.8 us (tt, ss_hot, ss_cold, ff_cold), k = 0.71 / 0.46 /
+       0.8 / 0.75 to 1.0 from vtune's one-microsecond means; before the buffer 17.9 / 26.9 / 11.5 /
+       9.9 us with k = 0.27 / 0.16 / 0.45 / 0.65
+     - lock met in dev runs (rows off the pending list); the discrete-time loop's margin not shown
+       (pending: loop_rework)
    * - R34 the filter oscillates at ss_hot
      - 58 MHz in the held IM3 run at ss_hot; vtune 85 to 89 mVpp
      - after the cell rework the ladder's common mode oscillated at 21.8 MHz (ss_hot, and at
@@ -124,10 +128,13 @@ and R24 to R26 have no table entry yet (signoff/pending: review_table).
        stability_bench)
    * - R35 every finger step kicks vtune
      - a finger line at 0 V joins vtune: 0.11 to 0.25 V dips
-     - not built (buffered, precharged finger lines)
-     - coarse-tracking bench (not built)
-     - none
-     - open (pending: loop_rework, coarse_tracking)
+     - the finger lines join vtb, finger_buf's output, not vtune; the buffer sources the join's
+       charge (its output stage pulled on through the Miller capacitor)
+     - finger_buf bench: settling after a 2 pF line at 0 V joins 3 pF (row finger_buf_settle); the
+       coarse-tracking bench (not built)
+     - finger_buf bench, dev: back within 1 mV in 161 / 207 / 145 / 192 ns; vtb dips 0.43 to 0.52 V
+     - the kick off vtune; a join still dips vtb, so a background step needs the ramp of R41
+       (pending: coarse_tracking)
    * - R36 the chopper fails at ss_cold
      - standard-Vt nMOS in the chopper; output chopper breaks 60 uA
      - chopper nMOS lvt; the master's output chopper make-before-break
@@ -158,9 +165,11 @@ and R24 to R26 have no table entry yet (signoff/pending: review_table).
      - closed
    * - R40 a shorter triode raises the fine loop's gain
      - vtune's capacitance falls with the triode
-     - not built (explicit MIM on vtune, Gm sized against it)
+     - vtune's load is now 2 pF of MIM, the fine triodes' gates and vti's 2 pF (the coarse gates
+       sit on the buffer); the explicit 8 pF MIM not built: the gain a chop period is 0.46 to
+       1.0 without it (R33's figures)
      - lock bench's ripple; stability bench (not built)
-     - lock ripple 2.9 mVpp at tt and ff_cold (run of 9a09a9f)
+     - dev, lock bench: ripple 0.15 / 0.12 / 0.13 / 0.22 mVpp
      - open (pending: loop_rework)
    * - R41 a background code step is a band-edge step
      - binary carries; no ramp; no hysteresis rule

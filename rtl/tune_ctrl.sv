@@ -12,7 +12,7 @@ module tune_ctrl (
     output logic       irel,   // 1 releases the loop integrator's output from vpreset
     output logic       ion,    // 1 integrates (tail on)
     output logic       track,  // 1: vtune follows the fine loop; 0: vtune at vpreset
-    output logic       xfer,   // one clock a chop period in the fine loop: integrator to vtune
+    output logic       xfer,   // 1 joins the loop integrator to vtune, through the fine loop
     output logic       chop,   // master's chopper control
     output logic [3:0] vtc     // coarse code, binary 1:2:4:8 finger units, sent as code ^ 4'b1000
 );
@@ -114,7 +114,9 @@ module tune_ctrl (
       irel_q  <= (phase_n == Fine) || (phase_n == Search && q_n <= HoldLast);
       ion_q   <= (phase_n == Fine) || (phase_n == Search && q_n <= WinLast);
       track_q <= (phase_n == Fine);
-      xfer_q  <= (phase_n == Fine) && (q_n[3:0] == 4'd15);
+      // held through the fine loop: a join once a chop period kicked vtune by 1 mV each way
+      // (its switch's charge; 2.7 mVpp of ripple at tt: notes/xfer-injection.md)
+      xfer_q  <= (phase_n == Fine);
       chop_q  <= (phase_n == Fine || (phase_n == Search && q_n <= WinLast)) && q_n[3];
     end
   end

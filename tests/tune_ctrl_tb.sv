@@ -71,7 +71,7 @@ module tune_ctrl_tb;
         io = 1;
         tr = 1;
         ch = p >= ChopP / 2;
-        xf = p == ChopP - 1;
+        xf = 1;
       end
     end
     return {r, ir, io, tr, xf, ch, 4'(code) ^ 4'b1000};
@@ -153,34 +153,32 @@ module tune_ctrl_tb;
     t_last = $realtime;
   end
 
-  // ---- fine loop: chop period and xfer position, measured from the edges ----
+  // ---- fine loop: chop period, and xfer held high through it, measured from the edges ----
   realtime t_chop = -1;  // chop's last rise in the fine loop
-  int xfer_in_period = 0, n_period = 0, n_xfer = 0;
+  int n_period = 0, n_xfer = 0;
   always @(posedge chop)
     if (track === 1'b1) begin
       if (t_chop >= 0) begin
         check($realtime - t_chop == ChopP * Tclk,
               $sformatf("chop period %0.3f ns, expected %0.3f", $realtime - t_chop, ChopP * Tclk));
-        check(xfer_in_period == 1, $sformatf("%0d xfer pulses in a chop period", xfer_in_period));
+        check(xfer === 1'b1, "xfer low at a chop edge in the fine loop");
         n_period++;
       end
       t_chop = $realtime;
-      xfer_in_period = 0;
     end
   always @(negedge track) t_chop = -1;
+  // xfer rises with track, in the same time step, and falls only with it (en low)
   always @(posedge xfer) begin
-    xfer_in_period++;
     n_xfer++;
-    check(track === 1'b1 && chop === 1'b1 && t_chop >= 0 && $realtime - t_chop == 7 * Tclk,
-          $sformatf("xfer rose %0.3f ns after chop (expected %0.3f, in its high half)",
-                    $realtime - t_chop, 7 * Tclk));
+    #0.0005;
+    check(track === 1'b1 && t_chg[6] == t_chg[5],
+          $sformatf("xfer rose at %0.3f ns, track last changed at %0.3f ns", t_chg[5], t_chg[6]));
   end
-  realtime t_xfer;
-  always @(posedge xfer) t_xfer = $realtime;
-  always @(negedge xfer)
-    if (en === 1'b1)
-      check($realtime - t_xfer == Tclk && chop === 1'b0,
-            $sformatf("xfer %0.3f ns wide or not ending with chop's fall", $realtime - t_xfer));
+  always @(negedge xfer) begin
+    #0.0005;
+    check(track === 1'b0 && en === 1'b0 && t_chg[6] == t_chg[5],
+          $sformatf("xfer fell at %0.3f ns with track %b and en %b", t_chg[5], track, en));
+  end
 
   // ---- stimulus ----
   int n_async = 0, n_release = 0, n_final = 0;
@@ -282,8 +280,8 @@ module tune_ctrl_tb;
     foreach (d_kept[d])
       check(d_kept[d] && d_cleared[d], $sformatf("decision %0d not seen both kept and cleared", d));
     foreach (reached[c]) check(reached[c], $sformatf("final code %0d never reached", c));
-    check(n_period >= 17 * 2 && n_xfer >= 17 * 3,
-          $sformatf("fine loop measured %0d chop periods, %0d xfer pulses", n_period, n_xfer));
+    check(n_period >= 17 * 2 && n_xfer >= 18,
+          $sformatf("fine loop measured %0d chop periods, %0d xfer rises", n_period, n_xfer));
     check(n_async == 22 && n_release == 22 && n_final == 18,
           $sformatf("%0d en falls, %0d releases, %0d final codes checked", n_async, n_release,
                     n_final));

@@ -24,3 +24,12 @@ points with vbn at 10 mV and the held benches' hold and finger rows failed (ac a
 -4.8 mV, finger_err 661 mV); the whole-circuit decks (lock, power, and the held benches through
 hold.inc) now run without bypass: ac at tt then gives hold_err -0.03 mV, finger_err 0 mV, in
 171 s (dev runs of this session).
+
+Seen again with the finger lines' buffer (finger_buf) in: the lock and ac benches at ss_cold stopped
+with "Too many analog/event-driven solution alternations" (convergence problems at dcmp, dlo, dhi):
+gmin and source stepping no longer converged there, so every operating point came from the
+pseudo-transient, and each one moved the comparators' outputs on its way.
+Fix: tune_ctrl_cosim passes cmp, hi and lo to the logic multiplied by en (over vdd): with en low, as at
+the start of every whole-circuit deck, the logic's inputs stay 0 whatever the pseudo-transient does,
+and the logic, held in reset by en, ignores them anyway. The lock deck at ss_cold then took two
+operating points and started its transient (dev run by hand).
