@@ -8,10 +8,12 @@ ir2 0 ir2 10u
 xb2 vdd 0 ir2 vbn2 vbp2 vbpc2 vcm2 vpr2 vprl2 vwl2 vwh2 ibo2 ibw2 ibf2 bias
 vbo2 ibo2 0 0.8
 vbw2 ibw2 0 0.8
+vbf2 ibf2 0 0.8
 ir12 0 ir12 10u
 xb12 vdd 0 ir12 vbn12 vbp12 vbpc12 vcm12 vpr12 vprl12 vwl12 vwh12 ibo12 ibw12 ibf12 bias
 vbo12 ibo12 0 0.8
 vbw12 ibw12 0 0.8
+vbf12 ibf12 0 0.8
 * inputs at a buffered copy of vcm: the string's tap feeds gates only
 ec2 ci2 0 vcm2 0 1
 ec12 ci12 0 vcm12 0 1

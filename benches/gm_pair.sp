@@ -5,6 +5,7 @@ iref 0 iref 10u
 xb vdd 0 iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc ib_fb bias
 vo ib_ota 0 0.8
 vw ib_wc 0 0.8
+vf ib_fb 0 0.8
 * vtune: found below where G = 2 f_clk C_sc (two half cells, as the loop sets them) at the code
 * that the search picks at vpreset; finger k at vtune when bit k (vk_k = 1) is set
 vt vtune 0 1.3

@@ -9,6 +9,7 @@ iref 0 iref 10u
 xb vdd 0 iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc ib_fb bias
 vo ib_ota 0 0.8
 vw ib_wc 0 0.8
+vf ib_fb 0 0.8
 * vtune at vpreset, where the code search leaves it, and the middle code 8 (vtc3 = vtune)
 evt vtune 0 vpreset 0 1
 ev vtc3 0 vtune 0 1

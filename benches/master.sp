@@ -5,6 +5,8 @@ iref 0 iref 10u
 xb vdd 0 iref vbn vbp vbpc vcm vpreset vprl vwl vwh ib_ota ib_wc ib_fb bias
 vo ib_ota 0 0.8
 vw ib_wc 0 0.8
+* the finger buffer's bias output held at 0.8 V as the other two (notes/master-code-spread.md)
+vf ib_fb 0 0.8
 * clkgen phases from a 16 MHz clk; chop at clk/16, changing 0.6 ns after a clk rising edge, as
 * tune_ctrl gives it (clkgen moves its edges into ph2)
 vclk clk 0 pulse(0 {vdd} 5n 1n 1n 30.25n 62.5n)
