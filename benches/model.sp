@@ -15,9 +15,10 @@ vdd vdd 0 {vdd}
 * integrator
 iref1 0 ir1 10u
 xb1 vdd 0 ir1 vbn1 vbp1 vbpc1 vcm1 vpre1 vprl1 vwl1 vwh1 ibo1 ibw1 ibf1 bias
+* ibf1..3 (the finger buffer's bias) left open: tied to 0.8 V as the other outputs, the model bench's
+* operating points at tt stopped converging (the clean-clone CI of f6456e6 hung there)
 vo1 ibo1 0 0.8
 vw1 ibw1 0 0.8
-vf1 ibf1 0 0.8
 * ideal 16 MHz clk, and chop at clk/16, changing 0.6 ns after a clk rising edge as tune_ctrl gives
 * it (clkgen moves its edges into ph2)
 vclk clk 0 pulse(0 {vdd} 5n 1n 1n 30.25n 62.5n)
@@ -53,7 +54,6 @@ iref2 0 ir2 10u
 xb2 vdd 0 ir2 vbn2 vbp2 vbpc2 vcm2 vpre2 vprl2 vwl2 vwh2 ibo2 ibw2 ibf2 bias
 vo2 ibo2 0 0.8
 vw2 ibw2 0 0.8
-vf2 ibf2 0 0.8
 vid vx 0 dc 0 ac 1
 vcmi cmi 0 0.9
 ep sp cmi vx 0 0.5
@@ -71,7 +71,6 @@ iref3 0 ir3 10u
 xb3 vdd 0 ir3 vbn3 vbp3 vbpc3 vcm3 vpre3 vprl3 vwl3 vwh3 ibo3 ibw3 ibf3 bias
 vo3 ibo3 0 0.8
 vw3 ibw3 0 0.8
-vf3 ibf3 0 0.8
 * cmx: an ideal copy of vcm, the common mode of every ladder node (cmfb target)
 ecm cmx 0 vcm3 0 1
 vci ci 0 0.9

@@ -71,6 +71,10 @@ MORE = [
     ('loop_ota', 'offset_max_mv', 'loop OTA systematic offset', 'mV'),
     ('clkgen', 'gap_ph21_ns', 'clkgen non-overlap ph2 to ph1', 'ns'),
     ('wincomp', 'idd_ua', 'window comparator current', 'uA'),
+    ('finger_buf', 'offset_max_mv', 'finger buffer: worst systematic offset', 'mV'),
+    ('finger_buf', 'phase_margin_5p_deg', 'finger buffer: phase margin, 5 pF', 'deg'),
+    ('finger_buf', 'settle_ns', 'finger buffer: settling after a finger joins', 'ns'),
+    ('finger_buf', 'idd_ua', 'finger buffer current', 'uA'),
     # the rest of what each bench prints
     ('ac', 'code', 'coarse code held (end of the lock transient)', 'code'),
     ('im3', 'vtune_held_v', 'im3 run: vtune held', 'V'),

@@ -16,3 +16,7 @@ Fix so far: every bench ties ib_fb to 0.8 V as it ties the bias block's other ou
 master_balance and master_chop stay on signoff/pending; the bench's repeatability is not diagnosed.
 Run: signoff sim master at every corner with the output open and with the diode (dev), and the CI
 runs named above.
+With the output tied to 0.8 V (the clean-clone CI of f6456e6, which was stopped at the model bench;
+the master bench had finished): codes 9 / 15 / 6 / 2, balance +5.15 / +3.44 / +2.05 / +4.17 %, chop
+effect -0.15 / +0.57 / +1.92 / -0.16 %: back near the figures before the new output. The model bench
+keeps the output open: tied, its operating points at tt stopped converging in that run.

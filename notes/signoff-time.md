@@ -50,3 +50,19 @@ corners, 30 samples), 9 to 11 minutes each. KLU in place of Sparse 1.3 gave no g
 60 s for the same 2 us).
 Fix: not found yet. The held benches' transients can shorten once the loop locks within 20 us at
 every corner (the loop rework); until then r9_signoff_time stays on signoff/pending.
+
+Third look (this session): on this machine one held ac run took 234 s alone at tt and 240 s with
+four at once (three mismatch samples beside it), 24254 accepted time points and 136633 iterations
+in the 23 us transient; eight copies of a 2 us piece at once took 1.3 times one alone. Removing the
+ladder from that piece cut its time by 63 % with the same time points: the master and the loop set
+the steps, the ladder's devices cost the evaluations. Tried on the held transient: chgtol = 1e-13
+and 1e-12 (1.5 and 1.8 times fewer iterations) moved the held vtune by -6.8 to +5.2 mV, a bias in the
+master's balance, not noise of an unsettled loop (the same -6.8 mV at tt with the loop settled), and
+one ss_cold hold operating point failed: not taken. The clean-clone CI of 58e4779 (the finger
+buffer and the joined integrator) took 42.5 minutes here, sign-off 2503 s, with the same benches,
+samples and transients as the 120-minute run of 1b5045d; that run's extra time is not explained by
+any bench measured here (signoff sim runs of 055b541, 1b5045d's circuit, today: at tt with seven at once
+ac 197 s, im3 338, dr 377, power 222, model 384, master 298, lock 393; ac at the other corners 325 to
+435 s with eleven at once); a slower or loaded machine
+would account for it (the kit notes see a factor of up to 3 between machines), but that is not shown;
+r9_signoff_time is off the pending list on the 42.5-minute run.
