@@ -9,17 +9,15 @@ f_clk times a ratio of MIM capacitors.  Fully differential throughout; tuning ne
 signal path.
 
 Status: on transistors (schematics, no layout); the transconductor cell, its bias and the cmfb
-reworked (review findings R28 to R31, R34, R38, R39, R42: doc/design_review.rst); the tuning loop's
-rework (R32, R33, R35, R40, R41) not built.  Not signed off: the sign-off ends in SIGNOFF OPEN, with
-every miss on signoff/pending with its figure and reason.  In the full sign-off run of 9a09a9f the
-band edge is 1.944 to 2.118 MHz over the four corners and 1.953 to 2.077 MHz over the 30 mismatch
-samples, the ripple 0.66 to 0.83 dB, DR 63.9 to 65.7 dB where the ladder was stable (64.9 dB at ss_hot
-after the fix below, dev), power 4.53 mW
-at tt; at ss_hot the ladder's common mode oscillated at 21.8 MHz (IM3 -30.8 dBc there), which 2 pF
-of grounded MIM a side on every node stops (notes/ladder-cm-oscillation.md; the results below, from
-the clean-clone CI of 1b5045d, have IM3 and DR met at every corner); the lock
-(21.5 us at tt in that CI run), the master's balance (+1.7 to +4.7 %), gm_pair's HD3, node A0, the cmfb offset and
-the noise share of sinks and loads are open.
+reworked (review findings R28 to R31, R34, R38, R39, R42: doc/design_review.rst); in the tuning loop
+the finger lines now come from a unity buffer off vtune (finger_buf, R33, R35) and the loop
+integrator stays joined to vtune through the fine loop (notes/xfer-injection.md); the rest of the
+loop's rework (R32's search, R40's MIM, R41's coarse tracking) is not built.  Not signed off: the
+sign-off ends in SIGNOFF OPEN, with every miss on signoff/pending with its figure and reason.  In
+the run below the lock takes 8.8 to 13.3 us at every corner with 0.12 to 0.22 mVpp of ripple, IM3
+and DR are met at every corner, and the band edge is met at tt, ss_hot and ff_cold and over the 30
+mismatch samples, but 2.127 MHz at ss_cold; the master's balance (+2 to +5 %), gm_pair's HD3, node
+A0, the cmfb offset, the noise share of sinks and loads and the model bench are open.
 
 ## Block diagram
 
@@ -27,12 +25,12 @@ the noise share of sinks and loads are open.
  inp/inn --1k--> [ integ1 ]<->[ integ2 ]<->[ integ3 ]<->[ integ4 ]<->[ integ5 ]--> outp/outn
  (bench)        C1, source    L2           C3           L4        C5, load term.   2 pF/side, 10k diff
                  termination                                                        (bench)
-                     ^ vtune (fine) and vtc[3:0] (coarse fingers: vtune or vss) to every degeneration
+                     ^ vtune (fine) and vtc[3:0] (coarse fingers: vtb, vtune buffered by finger_buf, or vss)
                      |
  clk 16 MHz --> [ tune_ctrl (SV, d_cosim) ] --> [ clkgen ] -- ph1/ph2, phs, fd, c1/c2 --> [ master ] --> [ loop_ota ]
  en ----------->  sync, reset, 4-bit code search,  (transistors)           replica gm + flying C_sc,   integrator vti
-                  chop = clk/16, transfer pulse                             plate samples sp/sn         |  cmp
- tc[3:0] (test) -> OR into the code                       vtune <-- transfer once a chop period --------+--> wincomp
+                  chop = clk/16, xfer (fine loop)                           plate samples sp/sn         |  cmp
+ tc[3:0] (test) -> OR into the code                       vtune <-- joined through the fine loop -------+--> wincomp
  iref 10 uA --> [ bias ] -- vbn, vbp, vbpc (replicas), vcm (between two replicas), vpreset (triode replica), vprl, window ends
 ```
 
@@ -59,7 +57,7 @@ calculation (its tables are in the datasheet's design section).
 | clk | in | 0 to vdd, 1 ns edges | 16 MHz: the switched-capacitor resistors, chopper and logic |
 | en | in | 0 to vdd | 1 runs the tuning loop (code search, then the fine loop); 0 resets it (vtune to vpreset, master and loop integrator reset, middle code) |
 | iref | in | 10 uA sunk | reference current of the bias block |
-| vtune | test | 0.9 to 1.45 V | the fine tuning line; benches observe it and hold it |
+| vtune | test | 1.3 to 1.7 V | the fine tuning line; benches observe it and hold it |
 | tc0 .. tc3 | test in | 0 to vdd | forced coarse code as sent (top bit inverted), OR-ed with tune_ctrl's; tie low in use |
 
 ## Results
@@ -68,27 +66,27 @@ The table is written from the sign-off's report by docs/make_datasheet.py (a gen
 not edit by hand); the datasheet (docs/datasheet.md) has every figure with its source.
 
 <!-- results:begin -->
-From the sign-off run of 2026-12-23 14:44 on commit 1b5045d (verdict OPEN), transistor-level schematics:
+From the sign-off run of 2026-12-23 21:41 on commit 5cf6693 (verdict OPEN), transistor-level schematics:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (30, tt) | status |
 |---|---|---|---|---|---|---|---|
-| band edge (end of the ripple band) (MHz) | 1.9 to 2.1 | 2 | 2.003 | 2.109 | 1.945 |  | fail |
-| band edge, 30 mismatch samples at tt (MHz) | 1.9 to 2.1 |  |  |  |  | 1.962 to 2.089 | pass |
-| passband ripple (dB) | at most 1.0 | 0.6889 | 0.7994 | 0.8345 | 0.6619 |  | pass |
-| attenuation at 6 MHz (dB) | at least 55 | 60.16 | 60.39 | 58.46 | 60.41 |  | pass |
-| attenuation at 6 MHz (stretch) (dB) | at least 60 | 60.16 | 60.39 | 58.46 | 60.41 |  | missed (stretch, not gated) |
-| two-tone IM3 at 0.5 Vppd (dBc) | at most -40 | -48.63 | -42.03 | -46.31 | -46.6 |  | pass |
-| two-tone IM3 at 1 Vppd (stretch) (dBc) | at most -40 | -37.72 | -37.72 | -34.27 | -36.8 |  | missed (stretch, not gated) |
-| dynamic range, 10 kHz to 2 MHz (dB) | at least 60 | 65.19 | 64.92 | 65.64 | 63.87 |  | pass |
-| lock time from enable (us) | at most 20 | 21.51 | 32.51 | 13.51 | 32.51 |  | fail |
-| power (tt, 1.8 V, 27 C) (mW) | at most 5.5 | 4.543 |  |  |  |  | pass |
+| band edge (end of the ripple band) (MHz) | 1.9 to 2.1 | 2.002 | 2.022 | 2.127 | 1.945 |  | fail |
+| band edge, 30 mismatch samples at tt (MHz) | 1.9 to 2.1 |  |  |  |  | 1.903 to 2.083 | pass |
+| passband ripple (dB) | at most 1.0 | 0.6889 | 0.798 | 0.8493 | 0.6619 |  | pass |
+| attenuation at 6 MHz (dB) | at least 55 | 60.13 | 60.01 | 58.19 | 60.41 |  | pass |
+| attenuation at 6 MHz (stretch) (dB) | at least 60 | 60.13 | 60.01 | 58.19 | 60.41 |  | missed (stretch, not gated) |
+| two-tone IM3 at 0.5 Vppd (dBc) | at most -40 | -48.61 | -42.22 | -45.78 | -46.6 |  | pass |
+| two-tone IM3 at 1 Vppd (stretch) (dBc) | at most -40 | -37.72 | -37.82 | -34.5 | -36.8 |  | missed (stretch, not gated) |
+| dynamic range, 10 kHz to 2 MHz (dB) | at least 60 | 65.19 | 65.11 | 65.63 | 63.87 |  | pass |
+| lock time from enable (us) | at most 20 | 10.32 | 13.31 | 9.732 | 8.804 |  | pass |
+| power (tt, 1.8 V, 27 C) (mW) | at most 5.5 | 4.583 |  |  |  |  | pass |
 | model against transistors, band edge (%) | at most 3 |  |  |  |  |  | error |
 <!-- results:end -->
 
-That run is CI's script on a clean clone of 1b5045d with an empty HOME: SIGNOFF OPEN, every failing
-item on signoff/pending.  It took about 120 minutes here (sign-off 7132 s): over the project's
-60-minute bound (signoff/pending: r9_signoff_time; notes/signoff-time.md).  docs/datasheet.md has
-every figure of that run with its bench.
+That run is CI's script on a clean clone of 5cf6693 with an empty HOME: SIGNOFF OPEN, every failing
+item on signoff/pending.  It took 36.3 minutes here (sign-off 2136 s), within the project's 60-minute
+bound; the run of 1b5045d before the loop's changes took about 120 (notes/signoff-time.md).
+docs/datasheet.md has every figure of that run with its bench.
 
 ## Commands
 
