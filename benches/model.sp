@@ -15,8 +15,8 @@ vdd vdd 0 {vdd}
 * integrator
 iref1 0 ir1 10u
 xb1 vdd 0 ir1 vbn1 vbp1 vbpc1 vcm1 vpre1 vprl1 vwl1 vwh1 ibo1 ibw1 ibf1 bias
-* ibf1..3 (the finger buffer's bias) left open: tied to 0.8 V as the other outputs, the model bench's
-* operating points at tt stopped converging (the clean-clone CI of f6456e6 hung there)
+* ibf1..3 (the finger buffer's bias) left open: tied to 0.8 V as the other outputs, this deck's
+* operating points at tt stopped converging (notes/master-code-spread.md)
 vo1 ibo1 0 0.8
 vw1 ibw1 0 0.8
 * ideal 16 MHz clk, and chop at clk/16, changing 0.6 ns after a clk rising edge as tune_ctrl gives

@@ -1,9 +1,8 @@
-* finger_mux: one coarse finger's gate line, vtc = vtune (en_k = 1) or vss (en_k = 0); hound_ladder
-* feeds its vtune pin from vtb, the buffered vtune (finger_buf)
+* finger_mux: one coarse finger's gate line, vtc = the vtune pin (en_k = 1) or vss (en_k = 0)
 .subckt finger_mux vdd vss vtune en_k en_kb vtc
 * small and slow: it drives only MOS gates and moves only when the code moves
-* pass TG, lvt: vtune sat 0.9 to 1.45 V when sized (1.3 to 1.67 V now); at ss, 1.62 V, -40 C the nMOS carries below about
-* 0.9 V, the pMOS above
+* the vtune pin: vtb, finger_buf's copy of vtune, in hound_ladder (1.3 to 1.7 V)
+* pass TG, lvt: at ss, 1.62 V, -40 C the nMOS carries below about 0.9 V, the pMOS above
 * pass nMOS, 1/0.15 lvt: conducts while vtune is below about vdd - 0.7 V
 xn vtune en_k vtc vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pass pMOS, 3/0.35 lvt: 2 pF of finger gates within 1 mV of vtune in 0.11 us at 0.9 V, the TG's

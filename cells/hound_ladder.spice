@@ -14,8 +14,8 @@ xor2 vdd vss k2 tc2 e2 e2b code_or
 xor3 vdd vss k3 tc3 e3 e3b code_or
 * the finger lines' supply: a unity buffer off vtune, so vtune's load is its MIM, the fine triodes and
 * the loop integrator at every code (the on fingers' 0.4 to 4 pF of gates hung on vtune, and the fine
-* loop's gain a chop period moved 0.16 to 0.65 over the corners with them: R33), and a finger that
-* joins pulls on the buffer, not on vtune (R35)
+* loop's gain a chop period moved 0.16 to 0.65 over the corners with them), and a finger that joins
+* pulls on the buffer, not on vtune
 xfb vdd vss vtune vtb ib_fb finger_buf
 xfm0 vdd vss vtb e0 e0b vtc0 finger_mux
 xfm1 vdd vss vtb e1 e1b vtc1 finger_mux
@@ -31,7 +31,7 @@ xmas vdd vss vcm sp sn vtune vtc0 vtc1 vtc2 vtc3 vbn vbpc ph1 ph1b ph2 ph2b phs 
 xota vdd vss sn sp vti ib_ota ion irel vprl loop_ota
 * hold capacitor: 10 MIM units (2 pF); joined to vtune through the fine loop, so the loop integrates
 * on both: vtune moves Gm a T / C_total of its error a chop period (a, the master's sample per volt of
-* vtune): 0.27 tt, 0.16 ss_hot, 0.45 ss_cold, 0.65 ff_cold (lock bench, dev: notes/xfer-injection.md)
+* vtune): 0.71 tt, 0.46 ss_hot, 0.8 ss_cold, 0.75 to 1.0 ff_cold (lock bench: notes/xfer-injection.md)
 xch vti vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 * vtune, the fine tuning line: 10 MIM units (2 pF) beside the triode gates; a test pin that benches
 * observe and hold
@@ -41,7 +41,8 @@ xct vtune vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xtp vtune vpreset trackb track vdd vss sw_tg
 * join: vti to vtune while xfer = 1, the whole fine loop (a join once a chop period kicked vtune by
 * about 1 mV each way with this switch's charge, 2.7 mVpp of ripple: notes/xfer-injection.md); the
-* replica's chopped offset then rides on vtune as a triangle on the whole 9 to 13 pF, 0.1 to 0.2 mVpp
+* replica's chopped offset then rides on vtune as a triangle on vti's and vtune's capacitance together
+* (lock ripple 0.12 to 0.22 mVpp)
 xtx vti vtune xfer xferb vdd vss sw_tg
 * window on vtune (hi, lo) and the integrator's sign against vpreset (cmp) for the code search
 xwin vdd vss vtune vwl vwh vti vpreset ib_wc hi lo cmp wincomp

@@ -75,6 +75,11 @@ MORE = [
     ('finger_buf', 'phase_margin_5p_deg', 'finger buffer: phase margin, 5 pF', 'deg'),
     ('finger_buf', 'settle_ns', 'finger buffer: settling after a finger joins', 'ns'),
     ('finger_buf', 'idd_ua', 'finger buffer current', 'uA'),
+    ('finger_buf', 'phase_margin_03p_deg', 'finger buffer: phase margin, 0.3 pF', 'deg'),
+    ('finger_buf', 'ugf_5p_mhz', 'finger buffer: unity-gain frequency, 5 pF', 'MHz'),
+    ('finger_buf', 'gain_err_pct', 'finger buffer: gain error', '%'),
+    ('finger_buf', 'dip_top_mv', 'finger buffer: vtb dip when a finger joins', 'mV'),
+    ('finger_buf', 'noise_uvrms', 'finger buffer: output noise, 10 kHz to 2 MHz', 'uVrms'),
     # the rest of what each bench prints
     ('ac', 'code', 'coarse code held (end of the lock transient)', 'code'),
     ('im3', 'vtune_held_v', 'im3 run: vtune held', 'V'),

@@ -67,6 +67,11 @@ AC, IM3 and noise with vtune held at its locked value.  Corners: tt (1.8 V, 27 C
 | finger buffer: phase margin, 5 pF (deg) | finger_buf | 69.59 | 76.1 | 80.26 | 63.8 |
 | finger buffer: settling after a finger joins (ns) | finger_buf | 161.5 | 206.6 | 145.3 | 192 |
 | finger buffer current (uA) | finger_buf | 22.68 | 22.66 | 22.67 | 22.7 |
+| finger buffer: phase margin, 0.3 pF (deg) | finger_buf | 106.7 | 108.7 | 119.4 | 104.6 |
+| finger buffer: unity-gain frequency, 5 pF (MHz) | finger_buf | 3.686 | 2.935 | 4.386 | 4.762 |
+| finger buffer: gain error (%) | finger_buf | -0.1523 | -0.1867 | -0.165 | -0.131 |
+| finger buffer: vtb dip when a finger joins (mV) | finger_buf | 495.8 | 454.2 | 426.9 | 518.4 |
+| finger buffer: output noise, 10 kHz to 2 MHz (uVrms) | finger_buf | 69.6 | 81.66 | 54.29 | 55.43 |
 | coarse code held (end of the lock transient) (code) | ac | 7 | 15 | 7 | 2 |
 | im3 run: vtune held (V) | im3 | 1.571 | 1.413 | 1.412 | 1.666 |
 | im3 run: vtune against the held value (mV) | im3 | -0.0265 | -0.02417 | -0.01037 | -0.006805 |
