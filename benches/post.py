@@ -6,7 +6,7 @@ Run from the project root after a deck, with SIGNOFF_DIR set to the deck's run f
     python3 benches/post.py im3  [--settle-us 10] [--sat sat_tr.raw] [--sat-list LIST]
                                  im3_a.dat:im3_dbc im3_b.dat:im3_1vpp_dbc
     python3 benches/post.py dr   [--settle-us 10] [--devices noise_dev.raw] noise.dat dr_*.dat
-    python3 benches/post.py lock [--t-en-us 1] [lock.dat]
+    python3 benches/post.py lock [--t-en-us 1 | --en EN.dat] [--run-us 40] [lock.dat]
 
 Figures go to stdout as `name = value` lines, only once every figure of the subcommand is known;
 a saturation margin's device follows on a line of its own (`sat_margin_mv at xn5.xga.xs1`).
@@ -535,6 +535,24 @@ def lock_time(t, v, t_en=1e-6, run=40e-6, band=2e-3, tail=2e-6, rest=1e-6):
                 drift_mv=(np.interp(t_en, t, v) - np.interp(t_en - rest, t, v)) * 1e3)
 
 
+def en_edge(t, v):
+    """en's one rising edge: the instant (interpolated) it first crosses half its final level.
+    en must start low, end high, and cross once."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if len(t) < 2:
+        raise PostError("en's waveform has fewer than two points")
+    half = v[-1] / 2
+    if not (v[0] < half < v[-1]):
+        raise PostError(f"en starts at {v[0]:.4g} V and ends at {v[-1]:.4g} V: no rising edge")
+    above = v > half
+    ups = np.nonzero(~above[:-1] & above[1:])[0]
+    downs = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(ups) != 1 or len(downs):
+        raise PostError(f"en crosses half its level {len(ups)} times up and {len(downs)} down: one edge expected")
+    k = ups[0]
+    return _cross(t[k], v[k], t[k + 1], v[k + 1], half)
+
+
 # ---------------------------------------------------------------- command line
 def _path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
@@ -570,7 +588,10 @@ def main(argv):
     p.add_argument("noise")
     p.add_argument("waves", nargs="+")
     p = sub.add_parser("lock")
-    p.add_argument("--t-en-us", type=float, default=1.0)
+    g = p.add_mutually_exclusive_group()
+    g.add_argument("--t-en-us", type=float, default=1.0)
+    g.add_argument("--en", metavar="EN.dat", help="en's waveform: en's edge is read from it")
+    p.add_argument("--run-us", type=float, default=40.0, help="the run after en that the file must hold")
     p.add_argument("file", nargs="?", default="lock.dat")
     a = ap.parse_args(argv)
 
@@ -613,9 +634,11 @@ def main(argv):
         figs.update(dr_db=20 * np.log10(swing / 2 / np.sqrt(2) / noise), noise_uvrms=noise * 1e6,
                     swing_vppd=swing, swing_bounded=int(bounded))
     elif a.cmd == "lock":
-        r = lock_time(*read_wrdata(_path(a.file)), t_en=a.t_en_us * 1e-6)
+        t_en = en_edge(*read_wrdata(_path(a.en))) if a.en else a.t_en_us * 1e-6
+        r = lock_time(*read_wrdata(_path(a.file)), t_en=t_en, run=a.run_us * 1e-6)
         figs = {k: r[k] for k in ("lock_us", "never_locked", "vtune_v", "peak_mv", "ripple_mvpp",
                                   "drift_mv")}
+        figs["t_en_us"] = t_en * 1e6
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     for n in notes:

@@ -13,11 +13,12 @@ into the loop amplifier's limit (band edge low) or the triode's overdrive falls 
 (linearity lost), and re-enabling to search again interrupts the signal, which the specification
 forbids.  Every sign-off run enables at one fixed temperature, so none of its rows shows this.
 
-Held for the plan.  Status: not built yet (the code is held at its middle value).  The rule is
+Held for the plan.  Status: not built.  The code is searched once after en rises; as built, a
+temperature change across the range after that search takes the band edge out of its limit (it
+fails), and en must be toggled for a new search (notes/coarse-code-temperature.md).  The rule is
 that while en stays high the code keeps stepping from the window comparator, with hysteresis, and
 each finger gate is ramped slowly enough for the fine loop to follow.  Listed on the pending list
-(coarse_search, coarse_tracking), with a bench that enables at 85 C with the -40 C code, and the
-reverse.
+(coarse_tracking), with a bench that enables at 85 C with the -40 C code, and the reverse.
 
 2. Held AC and noise benches lost the coarse code
 -------------------------------------------------

@@ -3,7 +3,8 @@
     python3 docs/plots.py [SPEC_DIR]     # default build/signoff/hound-ladder/spec
 
 Writes docs/plots/response.png (|H| at every corner, held), lock.png (vtune from enable, every
-corner) and im3_swing.png (two-tone IM3 against output swing at tt, the dr bench's runs).  A missing
+corner), powerup.png (the ladder's common modes from a supply ramp and vtune from en, every corner)
+and im3_swing.png (two-tone IM3 against output swing at tt, the dr bench's runs).  A missing
 folder or file stops the script with its name: no plot is drawn from nothing.
 """
 import glob
@@ -71,6 +72,38 @@ def lock(spec):
     fig.savefig(os.path.join(OUT, 'lock.png'), dpi=90)
 
 
+def powerup(spec):
+    """The powerup bench: each ladder node's common mode from the supply ramp (en low), and vtune
+    from en, at every corner."""
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for c in CORNERS:
+        d = os.path.join(spec, 'powerup', c)
+        path = need(os.path.join(d, 'powerup_cm.dat'))
+        names = open(path).readline().split()
+        cm = np.loadtxt(path, skiprows=1)
+        nodes = [k for k, n in enumerate(names) if n.startswith('(v(xdut.xlad.') or n.startswith('(v(outp)')]
+        if len(nodes) != 5:
+            raise SystemExit(f'plots: {path} holds {len(nodes)} ladder common modes, not 5')
+        t_en = post.en_edge(*post.read_wrdata(need(os.path.join(d, 'powerup_en.dat')), ncols=2))
+        pre = cm[:, 0] <= t_en
+        line, = a1.plot(cm[pre, 0] * 1e6, cm[pre, nodes[0]], lw=0.8, label=c)
+        for k in nodes[1:]:
+            a1.plot(cm[pre, 0] * 1e6, cm[pre, k], lw=0.8, color=line.get_color())
+        t, v = post.read_wrdata(need(os.path.join(d, 'powerup.dat')), ncols=2)
+        after = t >= t_en
+        a2.plot((t[after] - t_en) * 1e6, v[after], label=c)
+    a1.set_xlabel('time from the supply ramp (us); en low')
+    a1.set_ylabel('ladder nodes\' common mode (V)')
+    a2.set_xlabel('time from en (us)')
+    a2.set_ylabel('vtune (V)')
+    for ax in (a1, a2):
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=7)
+    fig.suptitle('hound-ladder: power-up, en raised after the bias and the ladder have settled', fontsize=10)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, 'powerup.png'), dpi=90)
+
+
 def im3_swing(spec):
     runs = sorted(glob.glob(os.path.join(need(os.path.join(spec, 'dr', 'tt')), 'dr_*')))
     if not runs:
@@ -98,6 +131,7 @@ def main(argv):
     os.makedirs(OUT, exist_ok=True)
     response(spec)
     lock(spec)
+    powerup(spec)
     im3_swing(spec)
 
 

@@ -521,6 +521,30 @@ def test_lock_cut_short(tmp_path):
     assert p.returncode != 0 and "before en + 40 us" in p.stderr and p.stdout == ""
 
 
+def test_lock_en_from_file(tmp_path):
+    """The power-up bench: en's edge read from its waveform, a run of 25 us after it."""
+    t_en, tau = 30.1e-6, 2e-6
+    t = np.linspace(0, t_en + 25e-6, 11000)
+    write(tmp_path / "en.dat", t, np.interp(t, [0, t_en - 0.5e-9, t_en + 0.5e-9, 1], [0, 0, 1.8, 1.8]))
+    write(tmp_path / "lock.dat", t, np.where(t < t_en, 1.3, 1.3 + 0.2 * (1 - np.exp(-(t - t_en) / tau))))
+    p = run_cli(tmp_path, "lock", "--en", "en.dat", "--run-us", "25", "lock.dat")
+    assert p.returncode == 0, p.stderr
+    figs = dict(line.split(" = ") for line in p.stdout.splitlines())
+    assert float(figs["t_en_us"]) == pytest.approx(t_en * 1e6, abs=1e-3)
+    assert float(figs["lock_us"]) == pytest.approx(tau * np.log(0.2 / 2e-3) * 1e6, abs=0.02)
+    p = run_cli(tmp_path, "lock", "--en", "en.dat", "lock.dat")
+    assert p.returncode != 0 and "before en + 40 us" in p.stderr and p.stdout == ""
+
+
+def test_en_edge_refuses_no_edge_and_two():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(post.PostError, match="no rising edge"):
+        post.en_edge(t, 0 * t)
+    pulses = np.where((t > 2e-6) & (t < 4e-6) | (t > 6e-6), 1.8, 0.0)
+    with pytest.raises(post.PostError, match="one edge expected"):
+        post.en_edge(t, pulses)
+
+
 # ---------------------------------------------------------------- files
 def test_missing_and_empty_and_garbled_files(tmp_path):
     p = run_cli(tmp_path, "ac")

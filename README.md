@@ -2,17 +2,19 @@
 
 A fifth-order 0.5 dB Chebyshev gm-C low-pass filter with a 2 MHz band edge, on SKY130 (1.8 V
 devices), for the receive path of an FDM broadband powerline modem: between the direct-conversion
-mixer and the ADC driver.  A background switched-capacitor tuning loop holds the band edge: a
-replica transconductor is balanced against a switched-capacitor resistor clocked at 16 MHz, and
-its tuning voltage drives the triode degeneration of every transconductor, so the edge follows
-f_clk times a ratio of MIM capacitors.  Fully differential throughout; tuning never interrupts the
+mixer and the ADC driver.  A background switched-capacitor tuning loop holds the band edge at the
+temperature of its last code search: a replica transconductor is balanced against a
+switched-capacitor resistor clocked at 16 MHz, and its tuning voltage drives the triode
+degeneration of every transconductor, so the edge follows f_clk times a ratio of MIM capacitors.  Fully differential throughout; tuning never interrupts the
 signal path.
 
 Status: on transistors (schematics, no layout); the transconductor cell, its bias and the cmfb
 reworked (review findings R28 to R31, R34, R38, R39, R42: doc/design_review.rst); in the tuning loop
 the finger lines now come from a unity buffer off vtune (finger_buf, R33, R35) and the loop
 integrator stays joined to vtune through the fine loop (notes/xfer-injection.md); the rest of the
-loop's rework (R32's search, R40's MIM, R41's coarse tracking) is not built.  Not signed off: the
+loop's rework (R32's search, R40's MIM, R41's coarse tracking) is not built.  The coarse code is
+searched once after en rises: a temperature change across the range after that search takes the
+band edge out of its limit (it fails), and en must be toggled for a new search after such a change.  Not signed off: the
 sign-off ends in SIGNOFF OPEN, with every miss on signoff/pending with its figure and reason.  In
 the run below the lock takes 8.8 to 13.3 us at every corner with 0.12 to 0.22 mVpp of ripple, IM3
 and DR are met at every corner, and the band edge is met at tt, ss_hot and ff_cold and over the 30
@@ -55,7 +57,7 @@ calculation (its tables are in the datasheet's design section).
 | inp, inn | in | 0.9 V common mode | baseband from the mixer, through 1 kOhm a side |
 | outp, outn | out | node common mode (vcm) | to the ADC driver: 2 pF a side and 10 kOhm differential |
 | clk | in | 0 to vdd, 1 ns edges | 16 MHz: the switched-capacitor resistors, chopper and logic |
-| en | in | 0 to vdd | 1 runs the tuning loop (code search, then the fine loop); 0 resets it (vtune to vpreset, master and loop integrator reset, middle code) |
+| en | in | 0 to vdd | 1 runs the tuning loop (code search, then the fine loop); 0 resets it (vtune to vpreset, master and loop integrator reset, middle code).  en is tune_ctrl's only reset: hold it low while the supply comes up, and raise it only once the bias and the ladder have settled, at least 30 us after the supply reaches its level (sign-off row powerup_lock); tied high, the filter may never be tuned |
 | iref | in | 10 uA sunk | reference current of the bias block |
 | vtune | test | 1.3 to 1.7 V | the fine tuning line; benches observe it and hold it |
 | tc0 .. tc3 | test in | 0 to vdd | forced coarse code as sent (top bit inverted), OR-ed with tune_ctrl's; tie low in use |
