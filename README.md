@@ -68,7 +68,7 @@ The table is written from the sign-off's report by docs/make_datasheet.py (a gen
 not edit by hand); the datasheet (docs/datasheet.md) has every figure with its source.
 
 <!-- results:begin -->
-From the sign-off run of 2026-12-23 21:41 on commit 5cf6693 (verdict OPEN), transistor-level schematics:
+From the sign-off run of 2026-12-24 11:14 on commit 9d89397 (verdict OPEN), transistor-level schematics:
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (30, tt) | status |
 |---|---|---|---|---|---|---|---|
@@ -85,10 +85,12 @@ From the sign-off run of 2026-12-23 21:41 on commit 5cf6693 (verdict OPEN), tran
 | model against transistors, band edge (%) | at most 3 |  |  |  |  |  | error |
 <!-- results:end -->
 
-That run is CI's script on a clean clone of 5cf6693 with an empty HOME: SIGNOFF OPEN, every failing
-item on signoff/pending.  It took 36.3 minutes here (sign-off 2136 s), within the project's 60-minute
-bound; the run of 1b5045d before the loop's changes took about 120 (notes/signoff-time.md).
-docs/datasheet.md has every figure of that run with its bench.
+That run is CI's script on a clean clone of 9d89397 with an empty HOME: SIGNOFF OPEN, every failing
+item on signoff/pending; the row powerup_lock (en raised 30 us after a 100 ns supply ramp) locks in
+10.35 / 13.32 / 10.07 / 8.81 us.  It took 116 minutes on this machine (sign-off 6880 s), over the
+project's 60-minute bound: each bench ran about 2.9 times as long as in the clean-clone CI of
+5cf6693, which took 36.3 minutes (lock at tt 1152 s against about 400), and the new powerup bench
+took 1318 to 1634 s a corner here.  docs/datasheet.md has every figure of that run with its bench.
 
 ## Commands
 
