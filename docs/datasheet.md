@@ -92,6 +92,12 @@ en is tune_ctrl's only reset: it must be low while the supply comes up, and may 
 | swing search stopped at its largest run (1 = yes) | dr | 0 | 0 | 0 | 0 |
 | vtune margin to vss (V) | lock | 1.571 | 1.413 | 1.412 | 1.666 |
 | never within 2 mV of its final value (1 = yes) | lock | 0 | 0 | 0 | 0 |
+| power-up: en's edge from the ramp's start (us) | powerup | 30.1 | 30.1 | 30.1 | 30.1 |
+| power-up: vtune margin to vdd (V) | powerup | 0.2291 | 0.2071 | 0.2084 | 0.3142 |
+| power-up: vtune margin to vss (V) | powerup | 1.571 | 1.413 | 1.412 | 1.666 |
+| power-up: vtune overshoot after en (mV) | powerup | 0.07029 | 0.05587 | 0.1122 | 1.887 |
+| power-up: vtune ripple, last 2 us (mVpp) | powerup | 0.1468 | 0.1237 | 0.1276 | 0.2243 |
+| power-up: never within 2 mV of its final value (1 = yes) | powerup | 0 | 0 | 0 | 0 |
 | gm_pair G against vtune (%/10 mV) | gm_pair | 1.422 | 1.376 | 1.755 | 1.64 |
 | node 2 unity-gain frequency (MHz) | integ | 1.255 | 0.7286 | 1.288 | 1.946 |
 | master: balance vtune, chopping on (V) | master | 1.48 | 1.425 | 1.446 | 1.69 |
